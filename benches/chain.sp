@@ -1,0 +1,24 @@
+apuchop chain -- whole circuit reads a 20 mV drop
+* ============================================================================
+* chain.sp -- whole circuit reads a 20 mV drop
+* ============================================================================
+* pd is released 10 ns after a falling clk edge, so the release edge comes as
+* late as it can. The bias starts from zero.
+.include spice/core.spice
+.include spice/analog.spice
+.include spice/apuchop.spice
+.include benches/top_rig.inc
+
+.param trel={tper/2+10n}
+vpd pds 0 pwl(0 {dvdd} {trel} {dvdd} {trel+1n} 0)
+
+.control
+save v(outp) v(outn) v(pd) v(xdut.out_rst) v(vcmr) v(vcm) i(vavdd) i(vdvdd)
+tran 2n 47.51u
+let vout = v(outp) - v(outn)
+let vocm = (v(outp) + v(outn)) / 2
+let ivcm = (v(vcmr) - v(vcm)) / 1k
+let isupply = i(vavdd) + i(vdvdd)
+wrdata chain.txt vout vocm v(pd) v(xdut.out_rst) ivcm isupply
+.endc
+.end

@@ -1,0 +1,27 @@
+apuchop noise -- input noise estimate at 200 kHz
+* ============================================================================
+* noise.sp -- input noise estimate at 200 kHz
+* ============================================================================
+* ngspice has no periodic noise analysis, so this is a .noise estimate of the
+* unchopped amplifier, with both choppers held in the state of the clock at
+* time zero.
+.include spice/core.spice
+.include spice/analog.spice
+.include benches/rig.inc
+
+vclk clks 0 pulse(0 {dvdd} 2.5u 1n 1n 2.499u 5u)
+
+.param vicm=1.1
+
+vcmi in0 0 {vicm}
+vid  ip0 in0 dc 0 ac 1
+
+.control
+noise v(outp,outn) vid lin 1 200k 200k
+setplot noise1
+let vn_nv = inoise_spectrum * 1e9
+let vout_nv = onoise_spectrum * 1e9
+echo "vn_nv = $&vn_nv"
+echo "vout_nv = $&vout_nv"
+.endc
+.end

@@ -1,0 +1,27 @@
+apuchop rewake -- wake after a short pd pulse during wake
+* ============================================================================
+* rewake.sp -- wake after a short pd pulse during wake
+* ============================================================================
+* pd is released 10 ns after a falling clk edge (E0 about 7.5 us later), then
+* pulsed high for tpulse at E0 + 1 us. Wake counts from the last release.
+.include spice/core.spice
+.include spice/analog.spice
+.include spice/apuchop.spice
+.include benches/top_rig.inc
+
+.param tpulse=20n
+.param trel={tper/2+10n}
+.param tpulse_at={trel+8.5u}
+vpd pds 0 pwl(0 {dvdd} {trel} {dvdd} {trel+1n} 0 {tpulse_at} 0 {tpulse_at+1n} {dvdd}
++ {tpulse_at+tpulse} {dvdd} {tpulse_at+tpulse+1n} 0)
+
+.control
+save v(outp) v(outn) v(pd) v(xdut.out_rst) v(vcmr) v(vcm) i(vavdd) i(vdvdd)
+tran 2n 55u
+let vout = v(outp) - v(outn)
+let vocm = (v(outp) + v(outn)) / 2
+let ivcm = (v(vcmr) - v(vcm)) / 1k
+let isupply = i(vavdd) + i(vdvdd)
+wrdata chain.txt vout vocm v(pd) v(xdut.out_rst) ivcm isupply
+.endc
+.end

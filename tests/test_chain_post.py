@@ -1,0 +1,119 @@
+# ============================================================================
+# test_chain_post.py -- chain bench figures from a known waveform
+# ============================================================================
+import math
+import os
+import subprocess
+import sys
+
+import pytest
+
+HERE = os.path.dirname(__file__)
+sys.path.insert(0, os.path.join(HERE, "..", "scripts"))
+import chain_post  # noqa: E402
+import wave  # noqa: E402
+
+DVDD = 1.2
+STEP = 10e-9
+STOP = 47.5e-6
+RELEASE = 2.51e-6
+RESET_END = 12.5e-6
+
+
+def signals(instant, reading, vcm_currents):
+    vout = 0.0 if instant < RESET_END else reading * (1 - math.exp(-(instant - RESET_END) / 0.3e-6))
+    pd = DVDD if instant < RELEASE else 0.0
+    rst = DVDD if RELEASE <= instant < RESET_END else 0.0
+    first, later = vcm_currents
+    if RELEASE <= instant < RELEASE + 20e-9:
+        ivcm = 150e-6
+    elif RELEASE + 2e-6 <= instant < RELEASE + 3e-6:
+        ivcm = first
+    elif RELEASE + 5e-6 <= instant < RELEASE + 6e-6:
+        ivcm = later
+    else:
+        ivcm = 2e-6
+    return [vout, 0.845, pd, rst, ivcm, -0.55e-3]
+
+
+def write_case(path, reading=0.3992, vcm_currents=(3e-6, 4e-6), count=None):
+    count = count or int(STOP / STEP) + 1
+    with open(path, "w") as handle:
+        for index in range(count):
+            instant = index * STEP
+            row = []
+            for value in signals(instant, reading, vcm_currents):
+                row += [instant, value]
+            handle.write(" ".join(f"{value:.9e}" for value in row) + "\n")
+
+
+def test_known_reading(tmp_path):
+    path = tmp_path / "chain.txt"
+    write_case(path)
+    figures = chain_post.measure(str(path), 5e-6, 0.02, 20.0, DVDD, 1e-6)
+    assert figures["read_error_pct"] == pytest.approx(-0.2, abs=0.01)
+    assert figures["vocm_v"] == pytest.approx(0.845, abs=1e-4)
+    assert figures["iactive_ma"] == pytest.approx(0.55, abs=1e-3)
+    # output step at 12.5 us with tau 0.3 us: the trailing period average
+    # falls short by 6 % x exp(-(t - 17.5 us) / tau), inside 0.5 % at
+    # 17.5 us + 0.3 us x ln 12, so 18.245 us
+    assert figures["wake_us"] == pytest.approx(18.245 - 2.51, abs=0.02)
+
+
+def test_reading_sign(tmp_path):
+    path = tmp_path / "chain.txt"
+    write_case(path, reading=-0.4)
+    figures = chain_post.measure(str(path), 5e-6, 0.02, 20.0, DVDD, 1e-6)
+    assert figures["read_error_pct"] == pytest.approx(-200.0, abs=0.1)
+
+
+@pytest.mark.parametrize("currents", [(3e-6, -7e-6), (-7e-6, 3e-6)])
+def test_vcm_current_takes_largest_after_settling(tmp_path, currents):
+    path = tmp_path / "chain.txt"
+    write_case(path, vcm_currents=currents)
+    figures = chain_post.measure(str(path), 5e-6, 0.02, 20.0, DVDD, 1e-6)
+    # the 150 uA charging spike lies inside the first microsecond
+    assert figures["ivcm_reset_ua"] == pytest.approx(7.0, abs=1e-3)
+
+
+def test_truncated_waveform_fails(tmp_path):
+    path = tmp_path / "chain.txt"
+    write_case(path, count=200)
+    with pytest.raises(wave.WaveError):
+        chain_post.measure(str(path), 5e-6, 0.02, 20.0, DVDD, 1e-6)
+
+
+def test_command_fails_on_garbled_file(tmp_path):
+    path = tmp_path / "chain.txt"
+    path.write_text("0 1 2\nnot numbers\n")
+    environment = dict(os.environ, SIGNOFF_DVDD="1.2")
+    result = subprocess.run([sys.executable, os.path.join(HERE, "..", "scripts", "chain_post.py"), str(path)],
+                            env=environment, capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "=" not in result.stdout
+
+
+def test_command_fails_without_supply(tmp_path):
+    path = tmp_path / "chain.txt"
+    write_case(path, count=5000)
+    environment = {key: value for key, value in os.environ.items() if key != "SIGNOFF_DVDD"}
+    result = subprocess.run([sys.executable, os.path.join(HERE, "..", "scripts", "chain_post.py"), str(path)],
+                            env=environment, capture_output=True, text=True)
+    assert result.returncode != 0
+
+
+def test_vcm_spike_after_a_second_reset_is_skipped(tmp_path):
+    path = tmp_path / "chain.txt"
+    with open(path, "w") as handle:
+        for index in range(int(STOP / STEP) + 1):
+            instant = index * STEP
+            row = signals(instant, 0.3992, (3e-6, 4e-6))
+            if 8e-6 <= instant < 8.02e-6:
+                row[3] = 0.0
+            if 8.02e-6 <= instant < 8.04e-6:
+                row[4] = 200e-6
+            if 9e-6 <= instant < 9.5e-6:
+                row[4] = -6e-6
+            handle.write(" ".join(f"{value:.9e}" for pair in zip([instant] * 6, row) for value in pair) + "\n")
+    figures = chain_post.measure(str(path), 5e-6, 0.02, 20.0, DVDD, 1e-6)
+    assert figures["ivcm_reset_ua"] == pytest.approx(6.0, abs=1e-3)

@@ -1,0 +1,133 @@
+# ============================================================================
+# test_wave.py -- period averages, crossings and wake time
+# ============================================================================
+import math
+import os
+import sys
+
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "scripts"))
+import wave  # noqa: E402
+
+PERIOD = 5e-6
+
+
+def square(offset, ripple, stop, step=10e-9):
+    time = [index * step for index in range(int(stop / step) + 1)]
+    values = [offset + (ripple if (instant % PERIOD) < PERIOD / 2 else -ripple) for instant in time]
+    return time, values
+
+
+def write(path, rows):
+    path.write_text("".join(" ".join(f"{value:.9e}" for value in row) + "\n" for row in rows))
+
+
+# ----------------------------------------------------------------------------
+# Averages
+# ----------------------------------------------------------------------------
+
+def test_average_removes_chopper_ripple():
+    time, values = square(0.4, 0.06, 30e-6)
+    assert wave.settled_average(time, values, PERIOD, 2) == pytest.approx(0.4, abs=2e-4)
+
+
+def test_average_of_ramp_is_its_midpoint():
+    time = [0.0, 1.0]
+    assert wave.average(time, [0.0, 2.0], 0.25, 0.75) == pytest.approx(1.0)
+
+
+def test_average_keeps_sign():
+    time, values = square(-0.004, 0.06, 30e-6)
+    assert wave.settled_average(time, values, PERIOD, 2) == pytest.approx(-0.004, abs=2e-4)
+
+
+def test_average_outside_waveform_fails():
+    with pytest.raises(wave.WaveError):
+        wave.average([0.0, 1.0], [0.0, 1.0], 0.5, 2.0)
+
+
+# ----------------------------------------------------------------------------
+# Crossings
+# ----------------------------------------------------------------------------
+
+def test_crossings_tell_rising_from_falling():
+    time = [0.0, 1.0, 2.0, 3.0]
+    values = [0.0, 1.0, 0.0, 1.0]
+    assert wave.crossings(time, values, 0.5, 1) == pytest.approx([0.5, 2.5])
+    assert wave.crossings(time, values, 0.5, -1) == pytest.approx([1.5])
+
+
+# ----------------------------------------------------------------------------
+# Wake time
+# ----------------------------------------------------------------------------
+
+def step_response(delay, stop, tau=0.5e-6, final=0.4):
+    step = 10e-9
+    time = [index * step for index in range(int(stop / step) + 1)]
+    values = [0.0 if instant < delay else final * (1 - math.exp(-(instant - delay) / tau)) for instant in time]
+    return time, values
+
+
+def test_wake_of_a_step_is_delay_plus_one_period():
+    time, values = step_response(10e-6, 45e-6)
+    wake = wave.wake_time(time, values, 2e-6, PERIOD, 0.4, 0.005)
+    # the trailing one-period average is 0.4 - 0.04 exp(-(t - 15 us) / tau),
+    # inside 0.5 % once t - 15 us > tau ln 20, so 16.5 us, or 14.5 us after
+    # the release
+    assert wake == pytest.approx(14.5e-6, abs=0.05e-6)
+
+
+def test_wake_tracks_a_later_step():
+    early = wave.wake_time(*step_response(6e-6, 45e-6), 2e-6, PERIOD, 0.4, 0.005)
+    late = wave.wake_time(*step_response(12e-6, 45e-6), 2e-6, PERIOD, 0.4, 0.005)
+    assert late - early == pytest.approx(6e-6, abs=0.1e-6)
+
+
+def test_wake_of_negative_output():
+    time, values = step_response(10e-6, 45e-6, final=-0.4)
+    wake = wave.wake_time(time, values, 2e-6, PERIOD, -0.4, 0.005)
+    assert wake == pytest.approx(14.5e-6, abs=0.05e-6)
+
+
+def test_wake_fails_when_never_settled():
+    time, values = step_response(10e-6, 45e-6)
+    with pytest.raises(wave.WaveError):
+        wave.wake_time(time, values, 2e-6, PERIOD, 0.2, 0.005)
+
+
+def test_wake_fails_on_zero_final():
+    time, values = step_response(10e-6, 45e-6)
+    with pytest.raises(wave.WaveError):
+        wave.wake_time(time, values, 2e-6, PERIOD, 0.0, 0.005)
+
+
+# ----------------------------------------------------------------------------
+# Reading
+# ----------------------------------------------------------------------------
+
+def test_read_columns(tmp_path):
+    path = tmp_path / "two.txt"
+    write(path, [[0.0, 1.0, 0.0, 2.0], [1e-9, 3.0, 1e-9, 4.0]])
+    time, data = wave.read_columns(path, ["a", "b"])
+    assert time == [0.0, 1e-9]
+    assert data["a"] == [1.0, 3.0] and data["b"] == [2.0, 4.0]
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    "0 1 0\n1e-9 2 1e-9\n",
+    "0 1 0 x\n1e-9 2 1e-9 3\n",
+    "0 nan 0 1\n1e-9 2 1e-9 3\n",
+    "1e-9 1 1e-9 1\n0 2 0 3\n",
+])
+def test_read_columns_rejects_garbled_input(tmp_path, text):
+    path = tmp_path / "bad.txt"
+    path.write_text(text)
+    with pytest.raises(wave.WaveError):
+        wave.read_columns(path, ["a", "b"])
+
+
+def test_read_columns_missing_file(tmp_path):
+    with pytest.raises(wave.WaveError):
+        wave.read_columns(tmp_path / "none.txt", ["a"])
