@@ -14,6 +14,7 @@ vip ip0 0 {vicm}
 vin in0 0 {vicm}
 
 .control
+optran 0 0 0 2n 20u 5u
 save v(outp) v(outn)
 option temp=-40
 tran 2n 30u

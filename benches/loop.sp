@@ -50,11 +50,11 @@ xclp   outp 0 cap_cmim w=36.5u l=36.5u
 xcln   outn 0 cap_cmim w=36.5u l=36.5u
 
 .options method=gear maxord=2 reltol=5e-4
-.nodeset v(outp)=0.85 v(outn)=0.85 v(ampp)=0.85 v(ampn)=0.85
-.nodeset v(o1p)={vdd-1.05} v(o1n)={vdd-1.05} v(cmc)={vdd-1.22}
-.nodeset v(vbp)={vdd-1.23} v(vbpc)={vdd-1.6} v(vbn)=1.06 v(vbnc)=1.44 v(vbnf)=1.95
+* Operating point from a transient with ramped supplies, as in rig.inc
 
 .control
+optran 0 0 0 2n 20u 5u
+
 * differential, voltage then current
 alter @vinjp[acmag] = 0.5
 alter @vinjn[acmag] = 0.5

@@ -17,6 +17,7 @@ vcmi in0 0 {vicm}
 vid  ip0 in0 dc 0 ac 1
 
 .control
+optran 0 0 0 2n 20u 5u
 noise v(outp,outn) vid lin 1 200k 200k
 setplot noise1
 let vn_nv = inoise_spectrum * 1e9

@@ -42,7 +42,8 @@ xcln outn 0 cap_cmim w=36.5u l=36.5u
 * ----------------------------------------------------------------------------
 .meas tran iavdd avg i(vavdd) from={2*tper} to={4*tper}
 .meas tran idvdd avg i(vdvdd) from={2*tper} to={4*tper}
-.meas tran ivcm  avg par('(v(vcmr)-v(vcm))/1k') from={2*tper} to={4*tper}
+bivcm ivcm_v 0 v=(v(vcmr)-v(vcm))/1k
+.meas tran ivcm  avg v(ivcm_v) from={2*tper} to={4*tper}
 .meas tran iinp  avg i(vip) from={2*tper} to={4*tper}
 .meas tran ipd_ua    param='-1e6*(iavdd+idvdd)'
 .meas tran iavdd_ua  param='-1e6*iavdd'
@@ -51,6 +52,12 @@ xcln outn 0 cap_cmim w=36.5u l=36.5u
 .meas tran iin_pd_ua  param='-1e6*iinp'
 
 .options method=gear maxord=2 reltol=5e-4
-.save v(vcmr) v(vcm) i(vavdd) i(vdvdd) i(vip)
+.save v(ivcm_v) i(vavdd) i(vdvdd) i(vip)
 .tran 5n {4*tper}
+.control
+optran 0 0 0 2n 20u 5u
+run
+* stop here, or batch mode runs the analysis a second time
+quit
+.endc
 .end

@@ -12,7 +12,7 @@ import wave  # noqa: E402
 COLUMNS = ["vout", "vocm", "pd", "rst", "ivcm", "isupply"]
 
 
-def measure(path, period, vin, gain, dvdd, settle):
+def measure(path, period, vin, gain, dvdd, settle, window=1e-6):
     time, data = wave.read_columns(path, COLUMNS)
 
     releases = wave.crossings(time, data["pd"], dvdd / 2, -1)
@@ -38,9 +38,8 @@ def measure(path, period, vin, gain, dvdd, settle):
             windows.append((rise + settle, later[0]))
     if not windows:
         raise wave.WaveError("out_rst shows no reset interval longer than the settling time")
-    inside = [abs(current) for instant, current in zip(time, data["ivcm"])
-              if any(start <= instant <= stop for start, stop in windows)]
-    figures["ivcm_reset_ua"] = 1e6 * max(inside)
+    figures["ivcm_reset_ua"] = 1e6 * max(
+        wave.largest_window_average(time, data["ivcm"], start, stop, window) for start, stop in windows)
     return figures
 
 

@@ -137,3 +137,22 @@ def wake_time(time, values, release, period, final, tolerance, step=None):
     if last_outside + step > time[-1] - period:
         raise WaveError("output never settles within the waveform")
     return last_outside + step - release
+
+
+def largest_window_average(time, values, start, stop, window, step=None):
+    """Largest magnitude of the moving average over window inside [start, stop].
+
+    Short charge kicks (a load settling, a switch closing) average away, and a
+    standing current stays.
+    """
+    if stop - start < window:
+        raise WaveError(f"interval {start} to {stop} is shorter than the {window} window")
+    step = step or window / 50
+    integral = cumulative_integral(time, values)
+    count = int((stop - start - window) / step)
+    largest = 0.0
+    for index in range(count + 1):
+        end = start + window + index * step
+        mean = (value_at(time, integral, end) - value_at(time, integral, end - window)) / window
+        largest = max(largest, abs(mean))
+    return largest

@@ -4,6 +4,9 @@
 * Each pair compares one output with vcm. The vcm-side currents meet in a
 * diode and are mirrored into a pMOS diode that sets cmc, so a rise of the
 * output common mode lowers cmc and raises the first-stage load current.
+* The mirror is 4 % short because the first-stage tail runs about 1.2 %
+* above its reference (its Vsd is 0.4 to 0.9 V larger), and that excess would
+* otherwise pull the outputs about 15 mV low.
 
 .subckt apuchop_cmfb outp outn vcm cmc vbp vbpc vbnc avdd vss
 
@@ -26,8 +29,8 @@ xdout dn   dout vss  vss  sg13_hv_nmos w=4u l=2u ng=2    $ two N units, balances
 xcout dout vbnc dn   vss  sg13_hv_nmos w=4u l=1u ng=2    $ two NC units
 xdref rn   dref vss  vss  sg13_hv_nmos w=4u l=2u ng=2    $ two N units, 20 uA balanced
 xcref dref vbnc rn   vss  sg13_hv_nmos w=4u l=1u ng=2    $ two NC units, cascoded diode
-xmir  mn   dref vss  vss  sg13_hv_nmos w=4u l=2u ng=2    $ 1:1 into the cmc diode
-xcmir cmc  vbnc mn   vss  sg13_hv_nmos w=4u l=1u ng=2    $ same drain voltage as xdref
+xmir  mn   dref vss  vss  sg13_hv_nmos w=3.85u l=2u ng=2 $ 0.96:1, takes back the tail excess
+xcmir cmc  vbnc mn   vss  sg13_hv_nmos w=3.85u l=1u ng=2 $ same drain voltage as xdref
 xdcmc cd   cmc  avdd avdd sg13_hv_pmos w=16u l=2u ng=4   $ half of one load, 20 uA
 xdcas cmc  vbpc cd   avdd sg13_hv_pmos w=32u l=4u ng=8    $ half of one load cascode
 
