@@ -45,12 +45,17 @@ check: build test signoff
 # Longer sweeps, outside CI
 # ----------------------------------------------------------------------------
 mismatch-corners: build
+	@mkdir -p runs
 	@for corner in ss_cold ff_hot; do \
 	    signoff sim signoff/apuchop.toml chop --corner $$corner --samples 10; \
 	done 2>&1 | tee runs/mismatch_corners.log
 
 crossings: build
-	signoff sim signoff/crossings.toml chop 2>&1 | tee runs/crossings.log
+	@mkdir -p runs
+	@for bench in startup clkgen loop; do \
+	    signoff sim signoff/apuchop.toml $$bench --corner ss_cold --at vdd=3.6; \
+	    signoff sim signoff/apuchop.toml $$bench --corner ff_hot --at vdd=3.0; \
+	done 2>&1 | tee runs/crossings.log
 
 plots: build
 	$(PYTHON) scripts/plots.py

@@ -39,7 +39,7 @@ xbias  ben benb avdd 0 vbp vbpc vbn vbnc vbnf apuchop_bias
 * ----------------------------------------------------------------------------
 xrnet  inp inn sump sumn outp outn 0 apuchop_rnet
 xcore  avdd 0 sump sumn o1p o1n ph1 ph1b ph2 ph2b c1 c1b c2 c2b cmc
-+ vbp vbpc vbn vbnc vbnf apuchop_core
++ vbp vbpc vbnc vbnf apuchop_core
 xcmfb  outp outn vcm cmc vbp vbpc vbnc avdd 0 apuchop_cmfb
 xst2   o1p o1n ampp ampn vcm rst rstb ben vbn avdd 0 apuchop_stage2
 vinjp  outp ampp dc 0 ac 0

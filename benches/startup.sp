@@ -1,3 +1,4 @@
+apuchop startup -- bias start-up on an avdd ramp
 * ============================================================================
 * startup.sp -- bias start-up on an avdd ramp
 * ============================================================================

@@ -48,6 +48,28 @@ modulate. The loads were widened to W/L 16 (Vdsat near 0.25 V) and the pMOS
 cascodes made 256 um2. The sensitivity fell to 3.4 uV per mV and the static
 offset to sigma 5.5 uV.
 
+1.4 Output common mode under mismatch
+-------------------------------------
+
+After the fixes above the output common mode held 0.84 to 0.85 V at every
+corner without mismatch, but the 10-sample run at tt spread it from 0.783 to
+0.917 V (sigma 34 mV). An operating-point run of the same samples showed the
+first-stage sinks moving by +-5 % while the tail moved by +-3 %. The sinks
+mirror the bias block's single N unit, whose mismatch against the P units is
+about 2 % at one sigma, and the CMFB turns each microamp of error into about
+12 mV. A larger N reference and a stronger common-mode loop are the next
+step. The row stays in signoff/pending with this figure.
+
+1.5 Output common mode 15 to 20 mV low
+--------------------------------------
+
+With the cascoded references in place the outputs still sat 15 to 20 mV
+below vcm at every corner. The first-stage tail runs at a Vsd 0.4 to 0.9 V
+above its reference and carries about 1.2 % more than its ratio, so the loads
+must carry about 1 uA less than the CMFB's balanced share. The CMFB mirror into
+the cmc diode was made 4 % short (3.85 um against 4 um), which put the common
+mode at 0.84 to 0.85 V at all three corners.
+
 2. Bias
 =======
 
@@ -59,18 +81,49 @@ then settled with vbpc one threshold below avdd, the PC cascodes off and
 1.5 nA of bias current, and the startup bench read 1000 us. A second kick
 device on vbpc fixed it. The bias has started at every corner since.
 
-3. Simulation
-=============
+3. Clocks and simulation
+========================
 
 3.1 Operating point fails with every node at NaN
 ------------------------------------------------
 
-With all four level shifters in place, the operating point at ss_cold (and of
-the whole macro in power-down at tt) failed with every node at NaN. Gmin and
-source stepping and the transient operating point all failed. The same
-circuit with the level shifters replaced by ideal levels converged. Gear
-integration with maxord=2 and reltol=5e-4 lets the transient operating point
-converge where nodesets on the level-shifter latches are given.
+With the level shifters and the clock generator in place, the operating point
+of the analog top failed at every corner with every node at NaN. Gmin
+stepping, source stepping and the default transient operating point all
+failed, while the same circuit with the latches replaced by fixed levels
+converged. Every deck now takes its operating point from
+``optran 0 0 0 2n 20u 5u``, a transient of 20 us with the supplies ramped from
+zero over 5 us, with gear integration (maxord=2, reltol=5e-4). All three
+corners then converge. The clkgen bench ramps its supplies in 200 ns for the
+same reason.
+
+3.2 Level-shifter duty error
+----------------------------
+
+The plain cross-coupled level shifter distorted the clock duty by 0.39 to
+0.48 ns, because the input pull-down was fast and the weak pMOS pull-up slow.
+A pull-up assist (a set pMOS gated by the opposite node, in series with a cut
+pMOS gated by the node's own delayed copy) with a 3 um keeper brought it to
+0.03 to 0.16 ns.
+
+3.3 CH1 gap and runt
+--------------------
+
+With 4 um delay-line inverters the CH1 gap was 21 ns at tt, and 2.8 um brought
+it to 10.75 ns. Gating en through a third NOR input gave a runt on ph1 when en
+rose with clk low. Both delay lines are now held high while en is low, which
+also removed a gate.
+
+3.4 vcm kick when the chopper starts
+------------------------------------
+
+With the real clock generator the chain bench read 19.6 uA out of vcm during
+the wake reset, against 2.4 uA before. The peak was a few nanoseconds long, at
+E0, when CH1 first closes and charge crosses R2 into the held outputs. The
+standing current through the input network stayed at 2.35 uA. The reset
+current is now taken as the largest 1 us average from 1 us after the reset
+closes, which keeps a standing fight of stage 2 (hundreds of microamps) and
+lets such charge kicks average away.
 
 4. Sequencer
 ============

@@ -28,7 +28,7 @@ xbias  ben benb avdd vss vbp vbpc vbn vbnc vbnf apuchop_bias
 * ----------------------------------------------------------------------------
 xrnet  inp inn sump sumn outp outn vss apuchop_rnet
 xcore  avdd vss sump sumn o1p o1n ph1 ph1b ph2 ph2b c1 c1b c2 c2b cmc
-+ vbp vbpc vbn vbnc vbnf apuchop_core
++ vbp vbpc vbnc vbnf apuchop_core
 xcmfb  outp outn vcm cmc vbp vbpc vbnc avdd vss apuchop_cmfb
 xst2   o1p o1n outp outn vcm rst rstb ben vbn avdd vss apuchop_stage2
 

@@ -6,7 +6,7 @@
 * output common mode lowers cmc and raises the first-stage load current.
 * The mirror is 4 % short because the first-stage tail runs about 1.2 %
 * above its reference (its Vsd is 0.4 to 0.9 V larger), and that excess would
-* otherwise pull the outputs about 15 mV low.
+* otherwise pull the outputs 15 to 20 mV low.
 
 .subckt apuchop_cmfb outp outn vcm cmc vbp vbpc vbnc avdd vss
 
@@ -17,10 +17,10 @@ xta   ta   vbp  avdd avdd sg13_hv_pmos w=8u l=2u ng=2    $ two P units, 20 uA
 xtb   tb   vbp  avdd avdd sg13_hv_pmos w=8u l=2u ng=2
 xtca  sa   vbpc ta   avdd sg13_hv_pmos w=8u l=1u ng=2    $ two PC units, tail at the reference's Vsd
 xtcb  sb   vbpc tb   avdd sg13_hv_pmos w=8u l=1u ng=2
-xa1   dout outp sa   avdd sg13_hv_pmos w=4u l=2u ng=1    $ Vov near 0.35 V, linear over +-0.3 V
-xa2   dref vcm  sa   avdd sg13_hv_pmos w=4u l=2u ng=1
-xb1   dout outn sb   avdd sg13_hv_pmos w=4u l=2u ng=1
-xb2   dref vcm  sb   avdd sg13_hv_pmos w=4u l=2u ng=1
+xa1   dout outp sa   avdd sg13_hv_pmos w=16u l=2u ng=4    $ Vov near 0.2 V, the two pairs' errors cancel
+xa2   dref vcm  sa   avdd sg13_hv_pmos w=16u l=2u ng=4
+xb1   dout outn sb   avdd sg13_hv_pmos w=16u l=2u ng=4
+xb2   dref vcm  sb   avdd sg13_hv_pmos w=16u l=2u ng=4
 
 * ----------------------------------------------------------------------------
 * Diode loads and mirror to cmc

@@ -6,8 +6,8 @@
 * node l, CH2p, pMOS cascode source k, pMOS cascode, o1. Side a leads to o1p
 * in the straight state.
 
-.subckt apuchop_stage1 gp gn o1p o1n c1 c1b c2 c2b cmc vbp vbpc vbn vbnc vbnf
-+ avdd vss
+.subckt apuchop_stage1 gp gn o1p o1n c1 c1b c2 c2b cmc vbp vbpc vbnc vbnf avdd
++ vss
 
 * ----------------------------------------------------------------------------
 * Tail and input pair
@@ -19,10 +19,20 @@ xinb   xb  gn   s    avdd sg13_hv_pmos w=96u l=2u ng=16
 * ----------------------------------------------------------------------------
 * Cascoded sinks, below CH2n
 * ----------------------------------------------------------------------------
-xsnka  ya  vbn  vss  vss  sg13_hv_nmos w=24u l=2u ng=12   $ 12 N units, 120 uA
-xsnkb  yb  vbn  vss  vss  sg13_hv_nmos w=24u l=2u ng=12
+xsnka  ya  vbs  vss  vss  sg13_hv_nmos w=48u l=4u ng=12   $ 12 local units, 120 uA, 192 um2
+xsnkb  yb  vbs  vss  vss  sg13_hv_nmos w=48u l=4u ng=12
 xscsa  xa  vbnc ya   vss  sg13_hv_nmos w=24u l=1u ng=12   $ 12 NC units, keeps g_fold small
 xscsb  xb  vbnc yb   vss  sg13_hv_nmos w=24u l=1u ng=12
+
+* ----------------------------------------------------------------------------
+* Local sink reference
+* ----------------------------------------------------------------------------
+* The sinks copy four P units through a local diode, so their current tracks
+* the tail's P units instead of the bias block's single N unit.
+xrefp  rp  vbp  avdd avdd sg13_hv_pmos w=16u l=2u ng=4    $ 4 P units, 40 uA
+xrefpc vbs vbpc rp   avdd sg13_hv_pmos w=16u l=1u ng=4    $ 4 PC units
+xrefc  vbs vbnc rn   vss  sg13_hv_nmos w=8u  l=1u ng=4    $ 4 NC units, diode drain as at the sinks
+xrefn  rn  vbs  vss  vss  sg13_hv_nmos w=16u l=4u ng=4    $ 4 local units, 64 um2
 
 * ----------------------------------------------------------------------------
 * CH2n, make-before-break

@@ -17,9 +17,9 @@ xsnkb  outn vbns vss  vss  sg13_hv_nmos w=20u l=2u ng=10
 * ----------------------------------------------------------------------------
 * Miller compensation with nulling resistor
 * ----------------------------------------------------------------------------
-xcca   o1p  za   cap_cmim w=40u l=40u                      $ ~2.4 pF, 1 MHz loop crossover
+xcca   o1p  za   cap_cmim w=49u l=49u                      $ ~3.6 pF, 0.9 MHz loop crossover
 xrza   za   outp vss rppd w=1u l=4u                         $ ~1 kOhm zero on the second pole
-xccb   o1n  zb   cap_cmim w=40u l=40u
+xccb   o1n  zb   cap_cmim w=49u l=49u
 xrzb   zb   outn vss rppd w=1u l=4u
 
 * ----------------------------------------------------------------------------
