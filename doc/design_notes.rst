@@ -55,10 +55,15 @@ After the fixes above the output common mode held 0.84 to 0.85 V at every
 corner without mismatch, but the 10-sample run at tt spread it from 0.783 to
 0.917 V (sigma 34 mV). An operating-point run of the same samples showed the
 first-stage sinks moving by +-5 % while the tail moved by +-3 %. The sinks
-mirror the bias block's single N unit, whose mismatch against the P units is
-about 2 % at one sigma, and the CMFB turns each microamp of error into about
-12 mV. A larger N reference and a stronger common-mode loop are the next
-step. The row stays in signoff/pending with this figure.
+mirrored the bias block's single N unit, whose mismatch against the P units is
+about 2 % at one sigma, and the CMFB turned each microamp of error into about
+18 mV. Two changes were made. The sinks now copy four P units through a local
+cascoded diode of 64 um2 (sinks of 192 um2 each), so they track the tail's P
+units, which cut the spread to sigma 15 mV. The Miller capacitors were raised
+from 2.4 to 3.6 pF, which moved the differential crossover from 1.3 to
+0.9 MHz and left room for a CMFB pair of W/L 8 instead of 2. The operating-point
+run then gave 0.832 to 0.861 V (sigma 8 mV), with a common-mode phase margin
+of 51 degrees at ff_hot, the lowest of the three corners.
 
 1.5 Output common mode 15 to 20 mV low
 --------------------------------------

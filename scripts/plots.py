@@ -18,9 +18,10 @@ OUT = "doc/chain_tt.png"
 
 
 def main():
-    if not os.path.exists(RUN):
-        sys.exit(f"plots: {RUN} is missing, run 'make chain' first")
-    time, data = wave.read_columns(RUN, chain_post.COLUMNS)
+    run = sys.argv[1] if len(sys.argv) > 1 else RUN
+    if not os.path.exists(run):
+        sys.exit(f"plots: {run} is missing, run 'make chain' first")
+    time, data = wave.read_columns(run, chain_post.COLUMNS)
     micro = [instant * 1e6 for instant in time]
     final = wave.settled_average(time, data["vout"], 5e-6, 1)
 

@@ -66,7 +66,7 @@ def render(table_path, values_path, names_paths):
     for title, entry in about.items():
         row = names.get(title, title)
         per_corner = values.get(row, {})
-        cells = [span(per_corner.get(corner, [])) or "not run" for corner in CORNERS]
+        cells = [span(per_corner.get(corner, [])) or "n/a" for corner in CORNERS]
         lines.append(f"| {row} | {entry['limit']} | {entry['unit']} | " + " | ".join(cells) + f" | {entry['status']} |")
     return "\n".join(lines)
 
