@@ -75,9 +75,11 @@ the current submission unless the row says otherwise.
        corner. The 10-sample offset run is repeated at ss_cold and ff_hot.
      - Rows on ``clkgen`` at the three corners. ``make crossings`` ran the
        startup, clkgen and loop benches at ss, -40 C, 3.6 V and at ff, 125 C,
-       3.0 V, and every row held (``runs/crossings.log``). The corner
-       mismatch runs are the make target ``mismatch-corners``
-       (``runs/mismatch_corners.log``).
+       3.0 V, and every row held (``runs/crossings.log``). ``make
+       mismatch-corners`` ran the chop bench with 10 mismatch samples at
+       ss_cold and ff_hot, both common modes (``runs/mismatch_corners.log``):
+       offset -9.6 to 11.5 uV at ss_cold and -15.3 to 13.7 uV at ff_hot, gain
+       19.94 to 19.97, output common mode 0.830 to 0.863 V; every row held.
    * - DR6
      - The wake row saw only a favourable pd phase, and no bench re-asserted
        pd during wake.
@@ -129,7 +131,10 @@ was run on the schematic.
        capacitors leave room for a stronger CMFB pair.
      - Rows ``vocm_chop`` (both common modes, every corner): 0.849 to 0.853 V.
        ``vocm_chop_mismatch`` (10 samples at tt, both common modes): 0.830 to
-       0.861 V.
+       0.861 V. ``make mismatch-corners`` (10 samples at ss_cold and ff_hot):
+       0.830 to 0.863 V. The spread of the samples is 7.6 to 8.9 mV (one
+       sigma), so a part at three sigma would sit near 0.82 V: ten samples
+       hold the row, with little margin left for more.
    * - R2.2
      - out_rst ties the outputs to vcm through the whole sleep, so vcm carries
        about 2.4 uA through R1 and R2 while the macro sleeps.
