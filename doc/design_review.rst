@@ -140,6 +140,7 @@ was run on the schematic.
        about 2.4 uA through R1 and R2 while the macro sleeps.
      - out_rst is high only during wake. In power-down the vcm switches are
        open and stage 2 is off through its bias.
-     - Row ``ivcm_sleep`` on ``sleep`` at ff_hot: -0.00005 uA. The 2.4 uA path
+     - Rows ``ivcm_sleep`` and ``iin_sleep`` on ``sleep`` at ff_hot: -0.00005
+       uA into vcm and -0.0012 uA into inp, leakage only. The 2.4 uA path
        during the wake reset is stated in the pin table of the README, and row
        ``ivcm_reset`` reads 2.6 to 3.7 uA.

@@ -101,6 +101,7 @@ bench yet, because the model is not built.
 | vocm_chop | at least 0.82, at most 0.88 | V | 0.8499 to 0.8515 | 0.8511 to 0.8528 | 0.8492 to 0.8513 | met on the schematic |
 | vocm_chop_mismatch | at least 0.82, at most 0.88 | V | 0.8303 to 0.8608 | n/a | n/a | met on the schematic |
 | ivcm_sleep | at least -0.1, at most 0.1 | uA | n/a | n/a | -4.989e-05 | met on the schematic |
+| iin_sleep | at least -0.1, at most 0.1 | uA | n/a | n/a | -0.001224 | met on the schematic |
 | polarity_straight | at least 0.39, at most 0.41 | V | 0.3992 | n/a | n/a | met on the schematic |
 | polarity_crossed | at least 0.39, at most 0.41 | V | 0.3992 | n/a | n/a | met on the schematic |
 
