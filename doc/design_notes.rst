@@ -75,6 +75,18 @@ must carry about 1 uA less than the CMFB's balanced share. The CMFB mirror into
 the cmc diode was made 4 % short (3.85 um against 4 um), which put the common
 mode at 0.84 to 0.85 V at all three corners.
 
+A cascode on the tail would remove the cause rather than trim it, and was
+weighed first. An operating point at ss_cold, 3.0 V, vicm = 1.1 V (scratch
+run of the polarity deck with the choppers held straight) puts the tail's
+source node at 2.39 V, 0.61 V below avdd, while the reference P unit's Vsd
+is 0.36 V (its saturation voltage 0.30 V). A PC cascode in that 0.61 V would
+keep 0.25 V of Vsd against a saturation voltage of 0.23 V (the local
+reference's PC device at that corner), 20 mV before it leaves saturation at
+the common mode and supply where the headroom is least. The same run shows
+the tail at 119.6 uA against 4 x 29.6 uA in the reference, 1.2 % above. The tail stays a single P-unit
+array, and the trimmed mirror centres the common mode; its dependence on vicm
+is 1.6 mV between 0.6 and 1.1 V (rows ``vocm_chop``).
+
 2. Bias
 =======
 
@@ -149,3 +161,17 @@ every register, and merging them leaves one, which also drives bias_en.
 
 pd set high by a variable initialiser gives no edge, so the registers stayed
 unknown. The testbench now raises pd from unknown at 1 ns.
+
+5. Project scripts
+==================
+
+5.1 Results table read its inputs loosely
+-----------------------------------------
+
+The first script that writes the README's results table skipped table lines
+of the wrong shape and figures that were not numbers, put figures with no
+corner under tt, and fell back to a row's title where no configuration named
+it, so a garbled run could have printed a short or mislabelled table without
+an error. It now stops on each of these, puts the logic and flow figures in a
+cell marked 'no corner', and has tests with a known run and with garbled ones.
+

@@ -9,12 +9,12 @@ apuchop design review
 1. Plan review
 ==============
 
-The plan was reviewed before any circuit was designed, by reviewers who saw
-only the requirements and the plan. Every serious finding was fixed in the plan
-first. The table below names, for each one, the failing case, its severity, the
-fix, and the test or run that covers it in this project, with its result. All
-results are from the schematic, in the ``signoff run signoff/apuchop.toml`` of
-the current submission unless the row says otherwise.
+The design review of the plan found eight faults, DR1 to DR8, before any
+circuit was designed, and the plan carries their fixes. The table below names,
+for each one, the failing case, its severity, the fix, and the test or run
+that covers it in this project, with its result. All results are from the
+schematic, in the ``signoff run signoff/apuchop.toml`` whose figures stand in
+the results table of the README, unless the row says otherwise.
 
 .. list-table::
    :header-rows: 1

@@ -115,3 +115,23 @@ def test_short_vcm_kick_averages_away(tmp_path):
     figures = chain_post.measure(str(path), 5e-6, 0.02, 20.0, DVDD, 1e-6)
     # 200 uA for 20 ns over a 2 uA floor is 5.96 uA averaged over 1 us
     assert figures["ivcm_reset_ua"] == pytest.approx(5.96, abs=0.1)
+
+
+def test_vcm_current_after_a_second_reset(tmp_path):
+    # out_rst drops for 20 ns at 8 us and closes again: the 200 uA kick at the
+    # second closing lies inside its settling time, and the -6 uA that stands
+    # for 1.5 us later in the second interval is the largest 1 us average.
+    path = tmp_path / "chain.txt"
+    with open(path, "w") as handle:
+        for index in range(int(STOP / STEP) + 1):
+            instant = index * STEP
+            row = signals(instant, 0.3992, (3e-6, 4e-6))
+            if 8e-6 <= instant < 8.02e-6:
+                row[3] = 0.0
+            if 8.02e-6 <= instant < 8.04e-6:
+                row[4] = 200e-6
+            if 9.5e-6 <= instant < 11e-6:
+                row[4] = -6e-6
+            handle.write(" ".join(f"{value:.9e}" for pair in zip([instant] * 6, row) for value in pair) + "\n")
+    figures = chain_post.measure(str(path), 5e-6, 0.02, 20.0, DVDD, 1e-6)
+    assert figures["ivcm_reset_ua"] == pytest.approx(6.0, abs=0.05)

@@ -103,6 +103,43 @@ def test_wake_fails_on_zero_final():
 
 
 # ----------------------------------------------------------------------------
+# Largest window average
+# ----------------------------------------------------------------------------
+
+def steps(levels, step=10e-9):
+    """Piecewise-constant signal from (start, value) pairs, sampled every step."""
+    stop = levels[-1][0]
+    time = [index * step for index in range(int(round(stop / step)) + 1)]
+    values = [next(value for start, value in reversed(levels) if instant >= start - 1e-15) for instant in time]
+    return time, values
+
+
+@pytest.mark.parametrize("first, second", [(3e-6, -7e-6), (-7e-6, 3e-6)])
+def test_window_average_takes_largest_magnitude(first, second):
+    # each level stands for 2 us, so its 1 us average is the level itself
+    time, values = steps([(0, 0.0), (1e-6, first), (3e-6, 1e-6), (4e-6, second), (6e-6, 0.0), (8e-6, 0.0)])
+    assert wave.largest_window_average(time, values, 0, 8e-6, 1e-6) == pytest.approx(7e-6, rel=0.01)
+
+
+def test_window_average_spreads_a_short_kick():
+    # 100 uA for 50 ns is 5 uA over a 1 us window, not 100 uA and not 2.5 uA
+    time, values = steps([(0, 0.0), (2e-6, 100e-6), (2.05e-6, 0.0), (5e-6, 0.0)])
+    assert wave.largest_window_average(time, values, 0, 5e-6, 1e-6) == pytest.approx(5e-6, rel=0.02)
+
+
+def test_window_average_stays_inside_the_interval():
+    # the 9 uA level lies outside [0, 4 us] and must not be seen
+    time, values = steps([(0, 1e-6), (5e-6, 9e-6), (7e-6, 9e-6)])
+    assert wave.largest_window_average(time, values, 0, 4e-6, 1e-6) == pytest.approx(1e-6, rel=0.01)
+
+
+def test_window_average_fails_on_short_interval():
+    time, values = steps([(0, 1e-6), (5e-6, 1e-6)])
+    with pytest.raises(wave.WaveError):
+        wave.largest_window_average(time, values, 1e-6, 1.5e-6, 1e-6)
+
+
+# ----------------------------------------------------------------------------
 # Reading
 # ----------------------------------------------------------------------------
 

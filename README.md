@@ -49,10 +49,13 @@ The macro has the following pins.
 | pd | input | dvdd | power-down, active high, asynchronous |
 | ready | output | dvdd | high once the output is valid |
 
-vcm draws no current in power-down and while the loop runs. During the wake
-reset (about 10 us after pd falls) it holds both outputs, so it carries the
-current of the input network, (vicm - 0.85 V) x 2 / 210 kOhm, up to 2.4 uA,
-and the charge of the 2 pF loads when the reset closes.
+vcm draws no current in power-down and while the loop runs (rows
+ivcm_sleep and iin_sleep below: leakage only). During the wake reset (from pd
+falling to half a chopper period after the chopper starts, about 10 us) it
+holds both outputs, so it carries the current of the input network, by
+calculation (vicm - 0.85 V) x 2 / 210 kOhm, up to 2.4 uA, and the charge of
+the 2 pF loads when the reset closes. Row ivcm_reset below measures the
+largest 1 us average of that current on the schematic.
 
 ## 3. Results
 
