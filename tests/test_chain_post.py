@@ -36,13 +36,17 @@ def signals(instant, reading, vcm_currents):
     return [vout, 0.845, pd, rst, ivcm, -0.55e-3]
 
 
-def write_case(path, reading=0.3992, vcm_currents=(3e-6, 4e-6), count=None):
+def write_case(path, reading=0.3992, vcm_currents=(3e-6, 4e-6), count=None, edit=None):
+    """Write the case waveform; edit(instant, row) may change a row's signals."""
     count = count or int(STOP / STEP) + 1
     with open(path, "w") as handle:
         for index in range(count):
             instant = index * STEP
+            values = signals(instant, reading, vcm_currents)
+            if edit:
+                edit(instant, values)
             row = []
-            for value in signals(instant, reading, vcm_currents):
+            for value in values:
                 row += [instant, value]
             handle.write(" ".join(f"{value:.9e}" for value in row) + "\n")
 
@@ -104,14 +108,12 @@ def test_command_fails_without_supply(tmp_path):
 
 
 def test_short_vcm_kick_averages_away(tmp_path):
+    def kick(instant, row):
+        if 10e-6 <= instant < 10.02e-6:
+            row[4] = 200e-6
+
     path = tmp_path / "chain.txt"
-    with open(path, "w") as handle:
-        for index in range(int(STOP / STEP) + 1):
-            instant = index * STEP
-            row = signals(instant, 0.3992, (3e-6, 4e-6))
-            if 10e-6 <= instant < 10.02e-6:
-                row[4] = 200e-6
-            handle.write(" ".join(f"{value:.9e}" for pair in zip([instant] * 6, row) for value in pair) + "\n")
+    write_case(path, edit=kick)
     figures = chain_post.measure(str(path), 5e-6, 0.02, 20.0, DVDD, 1e-6)
     # 200 uA for 20 ns over a 2 uA floor is 5.96 uA averaged over 1 us
     assert figures["ivcm_reset_ua"] == pytest.approx(5.96, abs=0.1)
@@ -121,17 +123,15 @@ def test_vcm_current_after_a_second_reset(tmp_path):
     # out_rst drops for 20 ns at 8 us and closes again: the 200 uA kick at the
     # second closing lies inside its settling time, and the -6 uA that stands
     # for 1.5 us later in the second interval is the largest 1 us average.
+    def second_reset(instant, row):
+        if 8e-6 <= instant < 8.02e-6:
+            row[3] = 0.0
+        if 8.02e-6 <= instant < 8.04e-6:
+            row[4] = 200e-6
+        if 9.5e-6 <= instant < 11e-6:
+            row[4] = -6e-6
+
     path = tmp_path / "chain.txt"
-    with open(path, "w") as handle:
-        for index in range(int(STOP / STEP) + 1):
-            instant = index * STEP
-            row = signals(instant, 0.3992, (3e-6, 4e-6))
-            if 8e-6 <= instant < 8.02e-6:
-                row[3] = 0.0
-            if 8.02e-6 <= instant < 8.04e-6:
-                row[4] = 200e-6
-            if 9.5e-6 <= instant < 11e-6:
-                row[4] = -6e-6
-            handle.write(" ".join(f"{value:.9e}" for pair in zip([instant] * 6, row) for value in pair) + "\n")
+    write_case(path, edit=second_reset)
     figures = chain_post.measure(str(path), 5e-6, 0.02, 20.0, DVDD, 1e-6)
     assert figures["ivcm_reset_ua"] == pytest.approx(6.0, abs=0.05)
