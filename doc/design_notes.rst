@@ -172,6 +172,8 @@ The first script that writes the README's results table skipped table lines
 of the wrong shape and figures that were not numbers, put figures with no
 corner under tt, and fell back to a row's title where no configuration named
 it, so a garbled run could have printed a short or mislabelled table without
-an error. It now stops on each of these, puts the logic and flow figures in a
-cell marked 'no corner', and has tests with a known run and with garbled ones.
+an error. It now stops on each of these, puts a figure that has no corner in
+a cell marked 'no corner' (the sign-off run records the logic and flow
+figures at tt, and the table shows them there), and has tests with a known
+run and with garbled ones.
 

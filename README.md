@@ -79,7 +79,7 @@ bench yet, because the model is not built.
 | iactive | at most 0.7 | mA | 0.5933 | n/a | n/a | met on the schematic |
 | offset | at least -50, at most 50 | uV | -3.121e-08 to -1.505e-08 | -4.486e-08 to 9.698e-09 | 3.445e-08 to 9.613e-08 | met on the schematic |
 | offset_mismatch | at least -50, at most 50 | uV | -11.69 to 12.71 | n/a | n/a | met on the schematic |
-| gain | at least 19.8, at most 20.2 |  | 19.96 | 19.96 | 19.95 to 19.95 | met on the schematic |
+| gain | at least 19.8, at most 20.2 |  | 19.96 | 19.96 | 19.9512 to 19.9516 | met on the schematic |
 | gain_mismatch | at least 19.8, at most 20.2 |  | 19.95 to 19.97 | n/a | n/a | met on the schematic |
 | pm_dm | at least 55 | deg | 75 to 75.24 | 75.83 to 76.12 | 73.45 to 73.7 | met on the schematic |
 | pm_cm | at least 45 | deg | 55.46 to 55.7 | 59.3 to 59.59 | 50.89 to 50.93 | met on the schematic |
