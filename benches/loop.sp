@@ -59,13 +59,13 @@ optran 0 0 0 2n 20u 5u
 alter @vinjp[acmag] = 0.5
 alter @vinjn[acmag] = 0.5
 alter @vinjn[acphase] = 180
-ac dec 40 100 1g
+ac dec 40 0.01 1g
 alter @vinjp[acmag] = 0
 alter @vinjn[acmag] = 0
 alter @iinjp[acmag] = 0.5
 alter @iinjn[acmag] = 0.5
 alter @iinjn[acphase] = 180
-ac dec 40 100 1g
+ac dec 40 0.01 1g
 let tv = -(ac1.v(ampp) - ac1.v(ampn)) / (ac1.v(outp) - ac1.v(outn))
 let ia = (i(vinjp) - i(vinjn)) / 2
 let ti = ia / (0.5 - ia)
@@ -74,7 +74,7 @@ let tdm_db = db(tdm)
 let tdm_ph = 180 / pi * cph(tdm)
 meas ac fc_dm when tdm_db = 0 fall = 1
 meas ac ph_dm find tdm_ph at = fc_dm
-meas ac dc_dm find tdm_db at = 100
+meas ac dc_dm find tdm_db at = 0.01
 let pm_dm_deg = 180 + ph_dm
 let fc_dm_mhz = fc_dm / 1e6
 echo "pm_dm_deg = $&pm_dm_deg"
@@ -87,13 +87,13 @@ alter @iinjn[acmag] = 0
 alter @vinjp[acmag] = 0.5
 alter @vinjn[acmag] = 0.5
 alter @vinjn[acphase] = 0
-ac dec 40 100 1g
+ac dec 40 0.01 1g
 alter @vinjp[acmag] = 0
 alter @vinjn[acmag] = 0
 alter @iinjp[acmag] = 0.5
 alter @iinjn[acmag] = 0.5
 alter @iinjn[acphase] = 0
-ac dec 40 100 1g
+ac dec 40 0.01 1g
 let tvc = -(ac3.v(ampp) + ac3.v(ampn)) / (ac3.v(outp) + ac3.v(outn))
 let iac = (i(vinjp) + i(vinjn)) / 2
 let tic = iac / (0.5 - iac)
@@ -102,7 +102,7 @@ let tcm_db = db(tcm)
 let tcm_ph = 180 / pi * cph(tcm)
 meas ac fc_cm when tcm_db = 0 fall = 1
 meas ac ph_cm find tcm_ph at = fc_cm
-meas ac dc_cm find tcm_db at = 100
+meas ac dc_cm find tcm_db at = 0.01
 let pm_cm_deg = 180 + ph_cm
 let fc_cm_mhz = fc_cm / 1e6
 echo "pm_cm_deg = $&pm_cm_deg"

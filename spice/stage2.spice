@@ -9,8 +9,8 @@
 * ----------------------------------------------------------------------------
 * Common source and sink load
 * ----------------------------------------------------------------------------
-xcsa   outp o1p  avdd avdd sg13_hv_pmos w=48u l=1u ng=8   $ 100 uA at Vsg ~1.05, o1 near avdd - 1 V
-xcsb   outn o1n  avdd avdd sg13_hv_pmos w=48u l=1u ng=8
+xcsa   outp o1p  avdd avdd sg13_hv_pmos w=30u l=1u ng=6   $ Vsg ~1.15 at ff_hot, o1 centred between the stacks
+xcsb   outn o1n  avdd avdd sg13_hv_pmos w=30u l=1u ng=6
 xsnka  outp vbns vss  vss  sg13_hv_nmos w=20u l=2u ng=10  $ 10 N units, 100 uA
 xsnkb  outn vbns vss  vss  sg13_hv_nmos w=20u l=2u ng=10
 
@@ -18,9 +18,9 @@ xsnkb  outn vbns vss  vss  sg13_hv_nmos w=20u l=2u ng=10
 * Miller compensation with nulling resistor
 * ----------------------------------------------------------------------------
 xcca   o1p  za   cap_cmim w=49u l=49u                      $ ~3.6 pF, 0.9 MHz loop crossover
-xrza   za   outp vss rppd w=1u l=4u                         $ ~1 kOhm zero on the second pole
+xrza   za   outp vss rppd w=1u l=8u                         $ ~2 kOhm, zero on the output pole
 xccb   o1n  zb   cap_cmim w=49u l=49u
-xrzb   zb   outn vss rppd w=1u l=4u
+xrzb   zb   outn vss rppd w=1u l=8u
 
 * ----------------------------------------------------------------------------
 * Reset and power-down
