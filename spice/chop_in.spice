@@ -19,8 +19,4 @@ xp3 sump ph2b gn avdd sg13_hv_pmos w=2u l=0.4u  ng=1
 xn4 sumn ph2  gp vss  sg13_hv_nmos w=2u l=0.45u ng=1
 xp4 sumn ph2b gp avdd sg13_hv_pmos w=2u l=0.4u  ng=1
 
-* wire loads
-xcw1 gp vss cparasitic c=10f
-xcw2 gn vss cparasitic c=10f
-
 .ends apuchop_chop_in

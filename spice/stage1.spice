@@ -12,27 +12,34 @@
 * ----------------------------------------------------------------------------
 * Tail and input pair
 * ----------------------------------------------------------------------------
-xtail  s   vbp  avdd avdd sg13_hv_pmos w=64u l=2u ng=16   $ 16 P units, 160 uA
-xina   xa  gp   s    avdd sg13_hv_pmos w=96u l=2u ng=16   $ 192 um2, low 1/f, gds < gm/600
-xinb   xb  gn   s    avdd sg13_hv_pmos w=96u l=2u ng=16
+* Every vbp consumer here and in the CMFB is built from a long P unit (8u/4u,
+* four times the bias block's unit area), so the current ratios between them
+* hold while their mismatch halves.
+xtail  s   vbp  avdd avdd sg13_hv_pmos w=128u l=4u ng=32 $ 16 long P units, 160 uA, 512 um2
+xina1  xa  gp   s    avdd sg13_hv_pmos w=48u l=2u ng=8    $ half of 192 um2, low 1/f, gds < gm/600
+xinb1  xb  gn   s    avdd sg13_hv_pmos w=48u l=2u ng=8    $ halves drawn as a cross-quad
+xinb2  xb  gn   s    avdd sg13_hv_pmos w=48u l=2u ng=8
+xina2  xa  gp   s    avdd sg13_hv_pmos w=48u l=2u ng=8
 
 * ----------------------------------------------------------------------------
 * Cascoded sinks, below CH2n
 * ----------------------------------------------------------------------------
-xsnka  ya  vbs  vss  vss  sg13_hv_nmos w=48u l=4u ng=12   $ 12 local units, 120 uA, 192 um2
-xsnkb  yb  vbs  vss  vss  sg13_hv_nmos w=48u l=4u ng=12
+xsnka  ya  vbs  vss  vss  sg13_hv_nmos w=96u l=8u ng=24   $ 12 local units, 120 uA, 768 um2
+xsnkb  yb  vbs  vss  vss  sg13_hv_nmos w=96u l=8u ng=24
 xscsa  xa  vbnc ya   vss  sg13_hv_nmos w=24u l=1u ng=12   $ 12 NC units, keeps g_fold small
 xscsb  xb  vbnc yb   vss  sg13_hv_nmos w=24u l=1u ng=12
 
 * ----------------------------------------------------------------------------
 * Local sink reference
 * ----------------------------------------------------------------------------
-* The sinks copy four P units through a local diode, so their current tracks
-* the tail's P units instead of the bias block's single N unit.
-xrefp  rp  vbp  avdd avdd sg13_hv_pmos w=16u l=2u ng=4    $ 4 P units, 40 uA
-xrefpc vbs vbpc rp   avdd sg13_hv_pmos w=16u l=1u ng=4    $ 4 PC units
-xrefc  vbs vbnc rn   vss  sg13_hv_nmos w=8u  l=1u ng=4    $ 4 NC units, diode drain as at the sinks
-xrefn  rn  vbs  vss  vss  sg13_hv_nmos w=16u l=4u ng=4    $ 4 local units, 64 um2
+* The sinks copy eight P units through a local diode, so their current tracks
+* the tail's P units instead of the bias block's single N unit. The reference
+* error reaches the load current three times over and the output common mode
+* through the CMFB, so both halves are large.
+xrefp  rp  vbp  avdd avdd sg13_hv_pmos w=64u l=4u ng=16   $ 8 long P units, 80 uA, 256 um2
+xrefpc vbs vbpc rp   avdd sg13_hv_pmos w=32u l=1u ng=8    $ 8 PC units
+xrefc  vbs vbnc rn   vss  sg13_hv_nmos w=16u l=1u ng=8    $ 8 NC units, diode drain as at the sinks
+xrefn  rn  vbs  vss  vss  sg13_hv_nmos w=64u l=8u ng=16   $ 8 local units, 512 um2
 
 * ----------------------------------------------------------------------------
 * CH2n, make-before-break
@@ -59,10 +66,5 @@ xc2p3  la  c2b  kb   avdd sg13_hv_pmos w=16u l=0.4u ng=4
 xc2p4  lb  c2b  ka   avdd sg13_hv_pmos w=16u l=0.4u ng=4
 xpca   o1p vbpc ka   avdd sg13_hv_pmos w=64u l=4u ng=16   $ PC density, 256 um2: not chopped
 xpcb   o1n vbpc kb   avdd sg13_hv_pmos w=64u l=4u ng=16
-
-* wire loads
-xcw1 o1p vss cparasitic c=20f
-xcw2 o1n vss cparasitic c=20f
-xcw3 s   vss cparasitic c=20f
 
 .ends apuchop_stage1
