@@ -2,6 +2,11 @@ apuchop drift -- offset drift from -40 C to 125 C
 * ============================================================================
 * drift.sp -- offset drift from -40 C to 125 C
 * ============================================================================
+* Both temperatures run in one deck, so a mismatch sample keeps its draw. The
+* unchopped offset, from the ripple of the last two periods, is printed as
+* well and follows the same draw at both ends. An average over a window past
+* the end of a run cut short reads zero, so each offset also takes the last
+* value, which fails there.
 .include spice/core.spice
 .include spice/analog.spice
 .include benches/rig.inc
@@ -16,20 +21,46 @@ vin in0 0 {vicm}
 .control
 optran 0 0 0 2n 20u 5u
 save v(outp) v(outn)
+
+* One sample stopped with a timestep error at the first clock edge at 125 C
+* with the rig's reltol of 5e-4, and ran with 1e-4.
+option reltol=1e-4
+
+* ----------------------------------------------------------------------------
+* Cold
+* ----------------------------------------------------------------------------
 option temp=-40
 tran 2n 30u
 let vdiff = v(outp) - v(outn)
 meas tran vcold avg vdiff from=20u to=30u
-let offset_cold_uv = 1e6 * vcold / 19.96
+meas tran high1 avg vdiff from=20u   to=22.5u
+meas tran low1  avg vdiff from=22.5u to=25u
+meas tran high2 avg vdiff from=25u   to=27.5u
+meas tran low2  avg vdiff from=27.5u to=30u
+meas tran endcold find vdiff at=29.99u
+let offset_cold_uv = 1e6 * vcold / 19.96 + 0 * endcold
+let raw_cold_uv    = 1e6 * (high1 + high2 - low1 - low2) / 4 / 21
 echo "offset_cold_uv = $&offset_cold_uv"
+echo "raw_cold_uv = $&raw_cold_uv"
 set cold = $&offset_cold_uv
 
+* ----------------------------------------------------------------------------
+* Hot
+* ----------------------------------------------------------------------------
 option temp=125
 tran 2n 30u
 let vdiff = v(outp) - v(outn)
-meas tran vhot avg vdiff from=20u to=30u
-let offset_hot_uv = 1e6 * vhot / 19.96
+meas tran vhot  avg vdiff from=20u to=30u
+meas tran high1 avg vdiff from=20u   to=22.5u
+meas tran low1  avg vdiff from=22.5u to=25u
+meas tran high2 avg vdiff from=25u   to=27.5u
+meas tran low2  avg vdiff from=27.5u to=30u
+meas tran endhot find vdiff at=29.99u
+let offset_hot_uv = 1e6 * vhot / 19.96 + 0 * endhot
+let raw_hot_uv    = 1e6 * (high1 + high2 - low1 - low2) / 4 / 21
 echo "offset_hot_uv = $&offset_hot_uv"
+echo "raw_hot_uv = $&raw_hot_uv"
+
 let drift_uv_per_c = (offset_hot_uv - $cold) / 165
 echo "drift_uv_per_c = $&drift_uv_per_c"
 .endc
