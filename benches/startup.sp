@@ -3,10 +3,12 @@ apuchop startup -- bias start-up on an avdd ramp
 * startup.sp -- bias start-up on an avdd ramp
 * ============================================================================
 
+.param tramp=1u
+
 * ============================================================================
 * Supplies and enables
 * ============================================================================
-vavdd    avdd   0      pwl(0 0 1u {vdd})
+vavdd    avdd   0      pwl(0 0 {tramp} {vdd})
 vdut     avdd   avdd_b 0
 ren      avdd   en     1k
 renb     enb    0      1k
@@ -36,14 +38,17 @@ xmp      mp     vbp    avdd   avdd  sg13_hv_pmos w=4u l=2u ng=1
 xmpc     mo     vbpc   mp     avdd  sg13_hv_pmos w=4u l=1u ng=1
 vmon     mo     0      0
 
+* The run ends 39 us after the ramp, at 40 us for the default ramp, and its
+* last values are the reference.
 .options method=gear reltol=1e-4
 .save v(avdd) i(vmon) i(vdut) @n.xdut.xsukick.nsg13_hv_nmos[ids] @n.xdut.xsukickc.nsg13_hv_nmos[ids]
+.tran {tramp/200} {tramp+39u}
 
 .control
-tran 5n 40u
+run
 
 * ----------------------------------------------------------------------------
-* Values at 40 us
+* Values at the end of the run
 * ----------------------------------------------------------------------------
 let last   = length(time) - 1
 let ibias  = i(vmon)
