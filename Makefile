@@ -7,17 +7,25 @@ SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 PYTHON  ?= python3
 CORNERS := tt ss_cold ff_hot
 
-.PHONY: all build chain test check signoff mismatch-corners crossings plots clean
+.PHONY: all build layout layout-checks chain test check signoff mismatch-corners mismatch-crossings crossings plots clean
 
 all: build
 
 # ----------------------------------------------------------------------------
 # Build
 # ----------------------------------------------------------------------------
-build: build/seq/apuchop_seq.spice
+build: build/seq/apuchop_seq.spice layout
 
 build/seq/apuchop_seq.spice: rtl/apuchop_seq.sv scripts/seq/netlist.sh scripts/seq/spice_netlist.py
 	bash scripts/seq/netlist.sh
+
+layout: build/layout/apuchop_core.gds
+
+layout-checks: layout
+	sh scripts/layout/core_checks.sh
+
+build/layout/apuchop_core.gds: layout/core.py
+	$(PYTHON) layout/core.py
 
 # ----------------------------------------------------------------------------
 # Main job: the whole circuit reads 20 mV at the typical corner
@@ -39,23 +47,95 @@ signoff: build
 	@echo "== pending"
 	@cat signoff/pending
 
-check: build test signoff
+check: build test layout-checks signoff
 
 # ----------------------------------------------------------------------------
 # Longer sweeps, outside CI
 # ----------------------------------------------------------------------------
+# Each chop run pins vdd and duty, so that the supply-crossing and duty rows
+# do not add runs of their own.
 mismatch-corners: build
 	@mkdir -p runs
-	@for corner in ss_cold ff_hot; do \
-	    signoff sim signoff/apuchop.toml chop --corner $$corner --samples 10; \
+	@for point in ss_cold:3.0 ff_hot:3.6; do \
+	    corner=$${point%:*}; supply=$${point#*:}; \
+	    echo "== chop, $$corner at $$supply V, 10 samples"; \
+	    signoff sim signoff/apuchop.toml chop --corner $$corner --samples 10 \
+	        --at vdd=$$supply --at duty=0.5 -j 3 \
+	        --out build/signoff/mismatch-corners-$$corner-$$supply; \
 	done 2>&1 | tee runs/mismatch_corners.log
+
+# The supply crossings at vicm 1.1 V on the core's schematic, for time
+mismatch-crossings: build
+	@mkdir -p runs
+	@for point in ff_hot:3.0 ss_cold:3.6; do \
+	    corner=$${point%:*}; supply=$${point#*:}; \
+	    echo "== chop, $$corner at $$supply V, vicm 1.1 V, 10 samples"; \
+	    signoff sim signoff/apuchop.toml chop --corner $$corner --samples 10 \
+	        --at vdd=$$supply --at vicm=1.1 --at duty=0.5 --schematic -j 4 \
+	        --out build/signoff/mismatch-crossings-$$corner-$$supply; \
+	done 2>&1 | tee runs/mismatch_crossings.log
 
 crossings: build
 	@mkdir -p runs
-	@for bench in startup clkgen loop; do \
-	    signoff sim signoff/apuchop.toml $$bench --corner ss_cold --at vdd=3.6; \
-	    signoff sim signoff/apuchop.toml $$bench --corner ff_hot --at vdd=3.0; \
-	done 2>&1 | tee runs/crossings.log
+	@{ for bench in startup clkgen loop; do \
+	    signoff sim signoff/apuchop.toml $$bench --corner ss_cold --at vdd=3.6 -j 3 \
+	        --out build/signoff/crossings-$$bench-ss_cold; \
+	    signoff sim signoff/apuchop.toml $$bench --corner ff_hot --at vdd=3.0 -j 3 \
+	        --out build/signoff/crossings-$$bench-ff_hot; \
+	done; \
+	for bench in startup clkgen loop seq; do \
+	    echo "== $$bench, passives opposite"; \
+	    signoff sim sweeps/crossings.toml $$bench --corner ss_cold_bcs,ff_hot_wcs -j 3 \
+	        --out build/signoff/crossings-$$bench; \
+	done; \
+	echo "== chop, passives opposite, vicm 1.1 V, both supplies"; \
+	signoff sim sweeps/crossings.toml chop --corner ss_cold_bcs,ff_hot_wcs --samples 0 \
+	    --at vdd=3.0,3.6 --at vicm=1.1 --at duty=0.5 -j 3 --out build/signoff/crossings-chop; \
+	} 2>&1 | tee runs/crossings.log
+
+# Bias start-up on a 1 ms avdd ramp
+.PHONY: slow-ramp
+slow-ramp: build
+	@mkdir -p runs
+	signoff sim signoff/apuchop.toml startup --corner tt,ss_cold,ff_hot --at tramp=1m -j 3 \
+	    --out build/signoff/slow-ramp 2>&1 | tee runs/startup_slow_ramp.log
+
+# Static-chopper offset, every device mismatched and cascodes only, then the
+# offset for 1 mV on the gate of one folding and one pMOS cascode
+.PHONY: static-cascode
+static-cascode: CELLS = $(addprefix spice/,lshift.spice clkgen.spice bias.spice chop_in.spice \
+	stage1.spice cmfb.spice stage2.spice rnet.spice)
+static-cascode: build
+	@mkdir -p runs
+	$(PYTHON) scripts/mm_variant.py $(CELLS) --out build/static/cascodes \
+	    $(addprefix --keep apuchop_stage1:,xfca xfcb xpca xpcb)
+	$(PYTHON) scripts/mm_variant.py $(CELLS) --out build/static/fold_shift \
+	    --shift apuchop_stage1:xfca=1m
+	$(PYTHON) scripts/mm_variant.py $(CELLS) --out build/static/pcas_shift \
+	    --shift apuchop_stage1:xpca=1m
+	@{ echo "== every device mismatched"; \
+	signoff sim sweeps/static.toml static --corner tt --samples 10 -j 3 \
+	    --out build/signoff/static-all; \
+	echo "== mismatch in xfca, xfcb, xpca, xpcb only"; \
+	signoff sim sweeps/static.toml static -D netlists=build/static/cascodes --corner tt \
+	    --samples 10 -j 3 --out build/signoff/static-cascodes; \
+	echo "== 1 mV in series with the gate of xfca, no mismatch"; \
+	signoff sim sweeps/static.toml static -D netlists=build/static/fold_shift --corner tt \
+	    --samples 0 -j 3 --out build/signoff/static-fold-shift; \
+	echo "== 1 mV in series with the gate of xpca, no mismatch"; \
+	signoff sim sweeps/static.toml static -D netlists=build/static/pcas_shift --corner tt \
+	    --samples 0 -j 3 --out build/signoff/static-pcas-shift; \
+	} 2>&1 | tee runs/static_cascode.log
+
+# 30-sample chop run at tt, both common modes, and its summary. It runs the
+# core's schematic, which takes half the time of the extracted core.
+.PHONY: mismatch30
+mismatch30: build
+	@mkdir -p runs
+	@{ signoff sim signoff/apuchop.toml chop --corner tt --samples 30 --at vdd=3.3 \
+	    --at duty=0.5 --schematic -j 4 --out build/signoff/mismatch30; \
+	$(PYTHON) scripts/mismatch_summary.py build/signoff/mismatch30/spec/values.csv; \
+	} 2>&1 | tee runs/mismatch30.log
 
 plots: build
 	$(PYTHON) scripts/plots.py
