@@ -87,6 +87,70 @@ the tail at 119.6 uA against 4 x 29.6 uA in the reference, 1.2 % above. The tail
 array, and the trimmed mirror centres the common mode; its dependence on vicm
 is 1.6 mV between 0.6 and 1.1 V (rows ``vocm_chop``).
 
+1.6 First-stage pMOS cascodes at the edge of saturation
+-------------------------------------------------------
+
+An operating point at ff_hot (scratch run, choppers held straight, +20 mV)
+left the pMOS cascodes xpca and xpcb 15 to 25 mV below their saturation
+voltage, with 20 to 24 uS of output conductance, and the first stage's gain
+fell by about 30 dB. o1 sat one stage-2 Vsg (1.0 V) below avdd, while the
+load and cascode need IR + Vov_pc + Vdsat_c. For a cascode biased from a
+diode at the same density the margin is Vsg2 - IR - Vov_pc, whatever its own
+width, so widening the cascode gains nothing. The stage-2 pMOS was narrowed
+from W/L 48 to 20, which raised Vsg2 to 1.3 V but pulled o1 to 1.70 V at ff,
+125 C, 3.0 V, where the folding cascode then kept 0.04 V. W/L 30 centres o1
+between the two stacks. The scratch runs then gave, at the worst common mode
+and sign, 0.12 V of margin on the pMOS cascodes at ff_hot, and 0.19 V on the
+folding cascodes and 0.13 V on the pMOS cascodes at ff, 125 C, 3.0 V. The
+loop gain at 0.01 Hz (bench ``loop``) rose at ff_hot from 73 to 91 dB.
+
+1.7 Common-mode phase margin of 44 degrees at ff_hot
+----------------------------------------------------
+
+With the narrower stage-2 pMOS the common-mode margin fell to 43.9 degrees at
+ff_hot and 49.5 at tt (bench ``loop``). The lower gm2 had moved 1/gm2 above
+the 1 kOhm nulling resistor, which turned its zero into a right-half-plane
+zero. The nulling resistor was doubled to about 2 kOhm, which puts a
+left-half-plane zero near the output pole and gave 51.5 degrees at ff_hot.
+
+1.8 CMFB tail cascodes in triode at ff, 125 C, 3.0 V
+----------------------------------------------------
+
+The sense pairs were moved into their own wells, tied to their sources, to
+take the body effect out of their Vsg. Once the pairs were also lengthened
+to W/L 4 for linear range (1.9), a scratch operating point at ff, 125 C,
+3.0 V with +20 mV put the tail cascode on the vcm side 38 mV into triode
+again, because the pair's source sat at 2.03 V. The margin of that cascode
+is vbpc + Vth - sa, so its size does not help either. The tail cascodes were
+removed. The uncascoded tails move the output common mode by about 6 mV
+between 3.0 and 3.6 V at ff_hot, and the CMFB mirror ratio was set to 0.977
+to centre it.
+
+1.9 Output common-mode spread under mismatch
+--------------------------------------------
+
+The output common mode of the landed design spread with a sigma of 7.8 mV
+over 10 samples (scratch static operating point at tt, same seeds as the chop
+bench, which read 8.1 mV). Runs with only the CMFB or only stage 1 in the
+mismatch draw gave 4.8 and 5.2 mV. A scratch deck with a 1 mV source in
+series with one gate at a time gave the sensitivity of the output common
+mode, in mV per mV: 4.2 for the local sink reference nMOS (xrefn), 3.0 for
+its pMOS (xrefp), 2.2 for the tail, 2.1 for each sink, 1.4 for the CMFB diode
+and for its mirror, 1.5 for the cmc diode, 0.7 for each load and 0.5 for each
+CMFB pair device. With the kit's threshold mismatch this adds to 7 mV, led
+by xrefn (3.7 mV), the CMFB diode and mirror (3.4 mV each) and xrefp
+(2.4 mV). Each of these is a current error that the CMFB must take back
+through its gain, and the reference error reaches the load three times over
+(the sink carries 120 uA for a 40 uA load). The reference was doubled to
+eight units, every vbp consumer of stage 1 and the CMFB was built from a long
+P unit (8u/4u) so that its ratios hold, the sinks and their reference from
+8u/8u units, and the CMFB diode and mirror from 72 um2 devices. The pairs
+went from W/L 8 to 4 for linear range (review case C3), which costs about a
+third of the CMFB gain. The same 10 samples then read a sigma of 3.5 mV.
+The chop bench's figure, the worst of its three segments, reads 4.8 mV over
+the 10 samples of CI at both common modes, because the full-scale segments
+add their own spread, so the goal of 4 mV is not met yet.
+
 2. Bias
 =======
 
@@ -141,6 +205,39 @@ standing current through the input network stayed at 2.35 uA. The reset
 current is now taken as the largest 1 us average from 1 us after the reset
 closes, which keeps a standing fight of stage 2 (hundreds of microamps) and
 lets such charge kicks average away.
+
+3.5 Extracted core and the 2 ns operating-point step
+----------------------------------------------------
+
+The core's own bench stopped with 'timestep too small' on the extracted core
+at tt under ``optran 0 0 0 2n 20u 5u``, while the schematic converged. The
+extracted netlist gives explicit junction areas and pre_layout=0. That bench
+takes 1 ns steps and converges at the three corners. The decks of the whole
+amplifier converge with the extracted core at 2 ns.
+
+3.6 Layout build that failed quietly
+------------------------------------
+
+``klayout -b -r layout/core.py`` returned 0 and wrote nothing when the
+script stopped on its own wiring check (seen while a finger-count change was
+tried on a copy). The make target runs the script with python3 instead, which
+returns the script's status.
+
+3.7 Larger transient step bound
+-------------------------------
+
+With the core extracted, the chop, chain and rewake decks took about twice as
+long. A 10 ns step bound in place of 2 ns moved the chop bench's offset by
+under 0.03 uV on two samples, but the chain bench then stopped on 'timestep
+too small' at E0 (node vcm), and one chop sample stopped at 20 us, where an
+input step meets a clock edge (node xbclk.net1). Every deck keeps the 2 ns
+bound. The chop deck's clock source is also rounded by 1 kOhm and 1 pF ahead
+of the kit buffer that drives it, as in the clkgen bench, which let that
+sample complete on a copy of its run. One drift sample stopped
+at 125 C at node vcm, and the drift deck runs with reltol=1e-4. An average
+window that runs past the end of a run returns 0 without an error in ngspice,
+so the chop and drift decks also take a value at the last instant, which
+fails on a run cut short.
 
 4. Sequencer
 ============

@@ -64,9 +64,10 @@ the results table of the README, unless the row says otherwise.
        0.37 uS (ratio 1190). A 1 mV shift on one folding-cascode gate moves the
        averaged static offset by 1.1 uV (scratch run of the polarity deck
        with a source in the cascode gate, tt). Row ``offset_mismatch``: -11.7 to
-       12.7 uV at tt. The static-chopper
-       mismatch run with only the cascodes mismatched is not built yet and is
-       listed in signoff/pending.
+       12.7 uV at tt (first cut). ``make
+       static-cascode`` on the repaired design: 0.9 to 1.1 uV per mV on a
+       folding cascode, and sigma 1.6 uV with only the cascodes mismatched
+       (section 4).
    * - DR5
      - A stalled level shifter or skewed phases at ss_cold pass every nominal
        row, because nominal devices have no offset to show it.
@@ -80,6 +81,8 @@ the results table of the README, unless the row says otherwise.
        ss_cold and ff_hot, both common modes (``runs/mismatch_corners.log``):
        offset -9.6 to 11.5 uV at ss_cold and -15.3 to 13.7 uV at ff_hot, gain
        19.94 to 19.97, output common mode 0.830 to 0.863 V; every row held.
+       Both runs are the first cut's; section 3 and 4 give the repaired
+       design's.
    * - DR6
      - The wake row saw only a favourable pd phase, and no bench re-asserted
        pd during wake.
@@ -96,7 +99,7 @@ the results table of the README, unless the row says otherwise.
        value, and a final current below half the design current reads as a
        failure. The start-up branch current is printed.
      - Rows ``startup`` (at most 0.25 us) and ``startup_branch`` (at most
-       0.0005 %) at the three corners. The 1 ms ramp has not been run.
+       0.0005 %) at the three corners. ``make slow-ramp`` runs the 1 ms ramp (section 4).
    * - DR8
      - The output reset fights stage 2 through vcm and pulls the ADC
        reference.
@@ -144,3 +147,124 @@ was run on the schematic.
        uA into vcm and -0.0012 uA into inp, leakage only. The 2.4 uA path
        during the wake reset is stated in the pin table of the README, and row
        ``ivcm_reset`` reads 2.6 to 3.7 uA.
+
+3. Review of the first cut
+==========================
+
+The landed schematic was reviewed by reading the netlists and by short runs:
+operating points with device margins at the corners and at the supply
+crossings, and apart from those a duty case and a drift case. Six cases were
+found. The fixes below were made before the core was drawn, so the drawn core
+carries them. Unless a row says otherwise, each result is from the
+``signoff run`` whose figures stand in the README's results table, with the
+core extracted from its layout and every other block on its schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 8 26 34
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, result
+   * - C1
+     - The first-stage pMOS cascodes leave saturation at ff_hot (Vsd 0.41 to
+       0.43 V against a saturation voltage of 0.44 V), and the first stage
+       loses about 30 dB of gain. o1 sits only the stage-2 Vsg below avdd.
+     - serious
+     - The stage-2 pMOS goes from W/L 48 to 30, which raises its Vsg to
+       about 1.15 V at ff_hot and centres o1 between the pMOS stack and the
+       folding cascodes. A larger nulling resistor (about 2 kOhm) keeps the
+       phase margins (design notes 1.6 and 1.7).
+     - Own row ``loop_gain_dc`` (loop gain at 0.01 Hz, at least 80 dB, every
+       corner, both common modes): 90.9 dB at ff_hot, 109.1 dB at tt and 114.3 dB at ss_cold at the least. The landed circuit read
+       73.0 dB at ff_hot on the same measure. Scratch operating points:
+       0.12 V of margin on the pMOS cascodes at ff_hot, and 0.19 V on the
+       folding and 0.13 V on the pMOS cascodes at ff, 125 C, 3.0 V.
+       Row ``core_gain`` of signoff/apuchop_core.toml (first-stage gain of
+       the extracted core at 0.01 Hz, at least 80 dB): 86.9 dB at ff_hot, 103.3 dB at tt and 107.9 dB at ss_cold.
+   * - C2
+     - At ff, 125 C, 3.0 V the CMFB tail cascodes are in triode, because the
+       sense pairs with their wells at avdd need up to 1.38 V of Vsg, and the
+       output common mode reaches 0.875 V in a mismatch sample.
+     - serious
+     - The sense pairs sit in wells tied to their sources, and the tails are
+       not cascoded (a cascode's margin there is vbpc + Vth - sa, which no
+       sizing improves). The CMFB mirror ratio is 0.977 (design notes 1.8).
+     - Own rows ``vocm_cross_ff`` (ff_hot at 3.0 V) and ``vocm_cross_ss``
+       (ss_cold at 3.6 V), both common modes, worst of the three segments:
+       0.845 to 0.853 V at ff, 125 C, 3.0 V and 0.849 to 0.850 V at ss, -40 C, 3.6 V. ``make mismatch-corners`` runs 10 samples at both
+       crossings: at vicm 1.1 V on the core's schematic, ff, 125 C, 3.0 V gives an output common mode of 0.845 to 0.861 V, offset -4.1 to 8.5 uV and gain 19.949 to 19.966, and ss, -40 C, 3.6 V gives 0.845 to 0.856 V, -3.1 to 6.6 uV and 19.956 to 19.974 (``runs/mismatch_crossings.log``).
+   * - C3
+     - The output common-mode figure averaged only the zero-input segment.
+       At full scale the CMFB pairs were steered up to 87/13 and their
+       transconductance fell about 9 %.
+     - moderate
+     - The chop bench's common-mode figure is the worst of its three
+       segments (tested in tests/test_chop_meas.py). The pairs go from W/L 8
+       to W/L 4 at the same current.
+     - Rows ``vocm_chop`` and ``vocm_chop_mismatch`` with the new figure:
+       0.845 to 0.852 V over the three corners without mismatch, and 0.838 to 0.855 V over the 10 samples at tt (sigma 4.8 mV over both common modes).
+   * - C4
+     - With clk at 49.7 % duty, the README's old limit, 10 samples at tt and
+       vicm 0.6 V read -21.6 to 9.6 uV (sigma 11.5 uV), against about 7 uV
+       at 50 %.
+     - serious
+     - The residual is about twice the duty error times the unchopped offset.
+       The clk pin's duty limit is now 50 % within 0.15 %, which keeps the
+       two phases equal within 15 ns, the plan's own figure, and adds about
+       4.5 uV of sigma. The phases still follow the input duty.
+     - Own row ``offset_duty`` (10 samples, tt, vicm 0.6 V, duty 49.85 %):
+       -10.1 to 15.9 uV over the 10 samples, against -9.7 to 12.4 uV at 50 % duty (row ``offset_mismatch``). A two-sample check on the schematic showed the residual changing sign with the duty error (-6.6 and -5.7 uV at 49.85 %, +4.9 and +4.3 uV at 50.15 %) and keeping its size at vicm 1.1 V.
+   * - C5
+     - The drift figure of a symmetric circuit (1.7e-10 uV/C) shows nothing.
+     - moderate
+     - The locked drift row runs on 10 samples, and the drift bench keeps one
+       draw across both temperatures.
+     - Row ``drift`` (stretch): -0.020 to 0.011 uV/C over the 10 samples, against 0.2 uV/C, with the unchopped offsets of each sample (up to 1.35 mV) following one draw at both temperatures.
+   * - C6
+     - The output common mode spread with a sigma of about 8 mV over 10
+       samples, 3.9 sigma from 0.82 V at the mean.
+     - serious
+     - The dominant contributors were found by gate-shift sensitivities
+       (design notes 1.9) and made larger: the local sink reference, the
+       sinks, the tail and every vbp consumer on long units, the CMFB diode
+       and mirror at 72 um2.
+     - Row ``vocm_chop_mismatch`` (10 samples at tt, both common modes,
+       worst of the three segments): sigma 4.8 mV, against the 4 mV goal,
+       missed. The same samples' static operating points at zero input read
+       3.5 mV, so the full-scale segments add the rest. One attempt is
+       recorded (design notes 1.9), and the miss is listed in
+       signoff/pending. ``make mismatch30`` was not completed (section 4).
+   * - C7
+     - benches/seq.sp was run by no configuration.
+     - minor
+     - It is bench ``seq`` of signoff/apuchop.toml.
+     - Own rows ``seq_sleep``, ``seq_e0`` and ``seq_steps`` at the three
+       corners: asleep 0.016 to 0.42 uA (most at ff_hot), E0 7.49 us after pd falls, no step off its time.
+
+4. Runs outside CI
+==================
+
+The runs below are make targets whose logs are committed in runs/. Misses are
+listed as they came.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 82
+
+   * - Run
+     - Result
+   * - ``make static-cascode``, DR4
+     - Averaged static offset of the two chopper states, 10 samples at tt on the schematic. With every device mismatched: sigma 5.2 uV at vicm 0.6 V and 3.3 uV at 1.1 V, -9.0 to 6.5 uV over both, which holds the resistors' ratio error and the other terms that chopping does not remove. With only xfca, xfcb, xpca and xpcb mismatched: sigma 1.6 uV, -1.6 to 3.6 uV. Sensitivity: 1.1 uV (vicm 0.6 V) and 0.9 uV (1.1 V) of averaged offset per mV on one folding cascode's gate, 3.0 uV per mV on one pMOS cascode's gate; the plan's estimate with plain sinks was 8.6 uV per mV. The scratch row of that configuration (three sigma within 10 uV) misses with every device mismatched (17.1 uV) and holds with the cascodes alone (5.0 uV).
+   * - ``make crossings``
+     - With the passives at the corner opposite to the transistors (ss, -40 C, 3.0 and 3.6 V with best-case rppd and cmim; ff, 125 C, 3.0 and 3.6 V with worst-case), core extracted: the bias starts in 0.17 and 0.19 us with at most 0.0008 % in its start-up branch; the clkgen phases are equal within 0.13 ns, with 0.34 to 0.37 ns of CH2 overlap at least 4.6 ns inside the CH1 gap and no missing edge; the loop keeps 74.0 to 76.8 degrees (differential) and 55.5 to 59.3 degrees (common mode) with 98.9 to 111.7 dB of loop gain at 0.01 Hz; the sequencer draws 0.016 and 0.42 uA asleep with E0 at 7.49 us and no step error; the chop bench at vicm 1.1 V reads a gain of 19.955 to 19.964, an offset within 0.03 uV and an output common mode of 0.848 to 0.852 V. Every row held. These runs were made with the target's commands into build/signoff/crossings-*, but ``runs/crossings.log`` was not rewritten and still holds the first cut's supply-crossing runs. The supply crossings were checked on the repaired design by the scratch operating points of C1 and the rows of C2 only.
+   * - ``make slow-ramp``
+     - With avdd ramped over 1 ms the bias current stays within 2 % of its value 40 us after the ramp from before avdd reaches 90 %, at tt, ss_cold and ff_hot, and the start-up branch carries at most 0.00045 % of the bias current (``runs/startup_slow_ramp.log``).
+   * - ``make mismatch30``
+     - Not completed. The first run used a 10 ns step bound in the chop deck, under which sample 5 stopped on 'timestep too small' at both common modes, so the summary script refused the run. The step bound went back to 2 ns, and the rerun did not finish within the time of this work. It is listed in signoff/pending.
+   * - ``make mismatch-crossings``
+     - See C2 above.
+   * - ``make mismatch-corners``
+     - Not run on the repaired design, for time. ``runs/mismatch_corners.log`` is the first cut's run. The supply crossings of the same corners are in ``make mismatch-crossings`` above, and the 10-sample rows of CI cover tt.
