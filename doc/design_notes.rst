@@ -239,6 +239,16 @@ window that runs past the end of a run returns 0 without an error in ngspice,
 so the chop and drift decks also take a value at the last instant, which
 fails on a run cut short.
 
+3.8 Layout checks as a sign-off bench
+-------------------------------------
+
+The finger, latch-up and wide-metal checks were first entered as a command
+bench of the core's configuration, and signoff refused their figures because
+the command never reads the netlist it is given ($SIGNOFF_NETLIST). The checks
+compare the schematic with the GDS and have no use for that netlist, so they
+run as ``make layout-checks`` inside ``make check``, and the planted
+finger-count fault is a [[fault]] whose command is that target.
+
 4. Sequencer
 ============
 
