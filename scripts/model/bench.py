@@ -1,0 +1,291 @@
+#!/usr/bin/env python3
+# ============================================================================
+# bench.py -- model parameters, model run and transistor step
+# ============================================================================
+import math
+import os
+import re
+import subprocess
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import measure  # noqa: E402
+
+STDCELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+
+# ----------------------------------------------------------------------------
+# Stimulus, shared by the decks and the model testbenches
+# ----------------------------------------------------------------------------
+PERIOD       = 5e-6
+VICM         = 1.1
+VDROP        = 0.02
+RS_OHM       = 20.0
+STEP_AT      = 1e-6
+STEP_EDGE    = 100e-9
+STEP_END     = 12.5e-6
+RELEASE_AT   = PERIOD / 2 + 10e-9
+ZERO_AT      = 30e-6
+MINUS_AT     = 45e-6
+WAKE_END     = 60e-6
+SLEEP_WINDOW = (0.5e-6, 2.5e-6)
+
+# ----------------------------------------------------------------------------
+# Parameter decks: body, levels above the leaf cells, printed figures
+# ----------------------------------------------------------------------------
+DECKS = [
+    ("ratio", [], ["r1a_ohm", "r1b_ohm", "r2a_ohm", "r2b_ohm"]),
+    ("loop_static", [], ["pm_deg", "fc_mhz", "loop_gain_db", "outp_max_v", "outn_max_v",
+                         "outp_min_v", "outn_min_v", "ireset_ua"]),
+    ("offset", ["spice/analog.spice"], ["vzero_uv", "iactive_ua"]),
+    ("sleep", ["spice/analog.spice", "spice/apuchop.spice"], ["ipd_ua"]),
+    ("start", [], ["tstart_us", "ibias_ua"]),
+]
+
+PARAMETERS = ["gain_ratio", "r1_ohm", "rs_ohm", "loop_gain_db", "fc_mhz", "pm_deg", "offset_uv",
+              "iactive_ua", "ireset_ua", "ipd_ua", "tstart_us", "vout_min_v", "vout_max_v"]
+
+SUBCKT = re.compile(r"^\s*\.subckt\s+(\S+)", re.IGNORECASE | re.MULTILINE)
+INSTANCE = re.compile(r"^\s*x\S*\s.*?\s(sg13g2_\w+)\s*$", re.IGNORECASE | re.MULTILINE)
+ERROR = re.compile(r"^\s*(error|.*\bfatal\b)", re.IGNORECASE | re.MULTILINE)
+
+
+class BenchError(Exception):
+    pass
+
+
+# ----------------------------------------------------------------------------
+# Decks
+# ----------------------------------------------------------------------------
+
+def kit_cells(text, netlist):
+    """Kit standard cells that the deck uses and the netlist lacks."""
+    defined = set(name.lower() for name in SUBCKT.findall(netlist))
+    wanted = sorted(set(name.lower() for name in INSTANCE.findall(text)) - defined)
+    if not wanted:
+        return ""
+    path = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), STDCELLS)
+    try:
+        with open(path) as handle:
+            library = handle.read()
+    except OSError as error:
+        raise BenchError(f"cannot read the kit's cells: {error}")
+    blocks = []
+    for name in wanted:
+        match = re.search(rf"^\.subckt\s+{name}\s.*?^\.ends", library, re.IGNORECASE | re.MULTILINE | re.DOTALL)
+        if not match:
+            raise BenchError(f"kit cell {name} not found")
+        blocks.append(match.group(0))
+    return "\n".join(blocks) + "\n"
+
+
+def inline(text, root):
+    """The text with every .include of a project file replaced by its lines."""
+    lines = []
+    for line in text.splitlines(keepends=True):
+        fields = line.split()
+        if len(fields) == 2 and fields[0].lower() == ".include" and fields[1].startswith("$ROOT/"):
+            with open(os.path.join(root, fields[1][len("$ROOT/"):])) as handle:
+                lines.append(handle.read())
+        else:
+            lines.append(line)
+    return "".join(lines)
+
+
+def compose(root, name, levels, header, netlist):
+    with open(os.path.join(root, "benches", "model", name + ".sp")) as handle:
+        body = inline(handle.read(), root)
+    with open(netlist) as handle:
+        cells = handle.read()
+    above = ""
+    for level in levels:
+        with open(os.path.join(root, level)) as handle:
+            above += handle.read()
+    extra = kit_cells(body + above, cells)
+    return (f"apuchop model bench -- {name}\n.include {header}\n.include {netlist}\n"
+            + extra + above + body)
+
+
+def ngspice(directory, name, text):
+    deck = os.path.join(directory, name + ".sp")
+    log = os.path.join(directory, name + ".log")
+    with open(deck, "w") as handle:
+        handle.write(text)
+    with open(log, "w") as handle:
+        result = subprocess.run(["ngspice", "-b", deck], cwd=directory, stdout=handle,
+                                stderr=subprocess.STDOUT)
+    with open(log) as handle:
+        output = handle.read()
+    if result.returncode != 0:
+        raise BenchError(f"ngspice {name} exited with {result.returncode} (see {log})")
+    found = ERROR.search(output)
+    if found:
+        raise BenchError(f"ngspice {name}: {found.group(0).strip()} (see {log})")
+    return output
+
+
+# ----------------------------------------------------------------------------
+# Parameters from the block figures
+# ----------------------------------------------------------------------------
+
+def parameters(blocks):
+    """Model parameters (plusarg names) from the figures of the block decks."""
+    r1a, r1b = blocks["r1a_ohm"], blocks["r1b_ohm"]
+    r2a, r2b = blocks["r2a_ohm"], blocks["r2b_ohm"]
+    if min(r1a, r1b, r2a, r2b) <= 0:
+        raise BenchError("a gain network resistance is not positive")
+    ratio = (r2a / r1a + r2b / r1b) / 2
+    r1 = (r1a + r1b) / 2
+    loop = 10 ** (blocks["loop_gain_db"] / 20)
+    gain = ratio * r1 / (r1 + RS_OHM) * loop / (1 + loop)
+    values = {
+        "gain_ratio":   ratio,
+        "r1_ohm":       r1,
+        "rs_ohm":       RS_OHM,
+        "loop_gain_db": blocks["loop_gain_db"],
+        "fc_mhz":       blocks["fc_mhz"],
+        "pm_deg":       blocks["pm_deg"],
+        "offset_uv":    blocks["vzero_uv"] / gain,
+        "iactive_ua":   blocks["iactive_ua"],
+        "ireset_ua":    blocks["ireset_ua"],
+        "ipd_ua":       blocks["ipd_ua"],
+        "tstart_us":    blocks["tstart_us"],
+        "vout_min_v":   max(blocks["outp_min_v"], blocks["outn_min_v"]),
+        "vout_max_v":   min(blocks["outp_max_v"], blocks["outn_max_v"]),
+    }
+    if not 0 < values["pm_deg"] < 90:
+        raise BenchError(f"phase margin {values['pm_deg']} deg is outside the model's range")
+    if values["fc_mhz"] <= 0 or values["tstart_us"] < 0:
+        raise BenchError("crossover or bias start is not positive")
+    return values
+
+
+def plusargs(values):
+    return [f"+{name}={values[name]:.9g}" for name in PARAMETERS]
+
+
+# ----------------------------------------------------------------------------
+# Model runs
+# ----------------------------------------------------------------------------
+
+def icarus(root, directory, top, sources, arguments):
+    image = os.path.join(directory, top + ".vvp")
+    paths = [os.path.join(root, source) for source in sources]
+    build = subprocess.run(["iverilog", "-g2012", "-s", top, "-o", image] + paths,
+                           capture_output=True, text=True)
+    if build.returncode != 0:
+        raise BenchError(f"iverilog {top}: {build.stdout}{build.stderr}")
+    run = subprocess.run(["vvp", "-n", image] + arguments, cwd=directory,
+                         capture_output=True, text=True)
+    output = run.stdout + run.stderr
+    with open(os.path.join(directory, top + ".log"), "w") as handle:
+        handle.write(output)
+    if run.returncode != 0 or f"{top}: done" not in output:
+        raise BenchError(f"vvp {top} did not finish: {output[-2000:]}")
+    return output
+
+
+def read_wake(path):
+    """Columns of the wake testbench: time, output, current, ready, pd."""
+    rows = []
+    try:
+        with open(path) as handle:
+            for number, line in enumerate(handle, 1):
+                fields = line.split()
+                if len(fields) != 5:
+                    raise BenchError(f"{path}:{number}: {len(fields)} fields, expected 5")
+                rows.append([float(field) for field in fields])
+    except (OSError, ValueError) as error:
+        raise BenchError(f"{path}: {error}")
+    if len(rows) < 2:
+        raise BenchError(f"{path}: fewer than two samples")
+    return [list(column) for column in zip(*rows)]
+
+
+def model_figures(root, directory, values):
+    """Gain, offset, bandwidth, sleep current and wake of the model."""
+    sources = ["model/apuchop_model.sv", "rtl/apuchop_seq.sv", "benches/model/model_wake_tb.sv"]
+    arguments = plusargs(values) + [
+        f"+vicm={VICM}", f"+vdrop={VDROP}", f"+tper_ns={PERIOD * 1e9:.6g}",
+        f"+trelease_ns={RELEASE_AT * 1e9:.6g}", f"+tzero_ns={ZERO_AT * 1e9:.6g}",
+        f"+tminus_ns={MINUS_AT * 1e9:.6g}", f"+tend_ns={WAKE_END * 1e9:.6g}", "+out=model_wake.txt"]
+    log = icarus(root, directory, "model_wake_tb", sources, arguments)
+    derived = measure.parse_figures(log, ["bandwidth_mhz"], prefix="apuchop_model: ")
+
+    time, vout, current, _, _ = read_wake(os.path.join(directory, "model_wake.txt"))
+    plus = measure.settled(*measure.cut(time, vout, ZERO_AT), PERIOD)
+    zero = measure.settled(*measure.cut(time, vout, MINUS_AT), PERIOD)
+    minus = measure.settled(time, vout, PERIOD)
+    gain = (plus - minus) / VDROP / 2
+    return {
+        "gain":          gain,
+        "offset_uv":     1e6 * zero / gain,
+        "bandwidth_mhz": derived["bandwidth_mhz"],
+        "ipd_ua":        measure.window_average(time, current, *SLEEP_WINDOW),
+        "iactive_ua":    measure.settled(*measure.cut(time, current, ZERO_AT), PERIOD),
+        "wake_us":       1e6 * measure.wake(*measure.cut(time, vout, ZERO_AT), RELEASE_AT, PERIOD),
+    }
+
+
+def model_step(root, directory, values):
+    sources = ["model/apuchop_model.sv", "benches/model/model_step_tb.sv"]
+    arguments = plusargs(values) + [
+        f"+vicm={VICM}", f"+vdrop={VDROP}", f"+tstep_ns={STEP_AT * 1e9:.6g}",
+        f"+tedge_ns={STEP_EDGE * 1e9:.6g}", f"+tend_ns={STEP_END * 1e9:.6g}",
+        f"+tper_ns={PERIOD * 1e9:.6g}", "+out=model_step_raw.txt"]
+    icarus(root, directory, "model_step_tb", sources, arguments)
+    return measure.read_two_columns(os.path.join(directory, "model_step_raw.txt"))
+
+
+# ----------------------------------------------------------------------------
+# Main
+# ----------------------------------------------------------------------------
+
+def run():
+    root = os.getcwd()
+    try:
+        directory = os.environ["SIGNOFF_DIR"]
+        header = os.environ["SIGNOFF_HEADER"]
+        netlist = os.environ["SIGNOFF_NETLIST"]
+    except KeyError as error:
+        raise BenchError(f"{error.args[0]} is not set")
+
+    blocks = {}
+    for name, levels, names in DECKS:
+        output = ngspice(directory, name, compose(root, name, levels, header, netlist))
+        blocks.update(measure.parse_figures(output, names))
+    values = parameters(blocks)
+
+    model = model_figures(root, directory, values)
+    model_time, model_vout = model_step(root, directory, values)
+
+    ngspice(directory, "step", compose(root, "step", ["spice/analog.spice"], header, netlist))
+    spice_time, spice_vout = measure.read_two_columns(os.path.join(directory, "step_spice_raw.txt"))
+    if spice_time[-1] < STEP_END * 0.999:
+        raise BenchError(f"transistor step ends at {spice_time[-1]} s")
+
+    settled_model = measure.settled(model_time, model_vout, PERIOD)
+    settled_spice = measure.settled(spice_time, spice_vout, PERIOD)
+    header_line = "time_s vout_diff_v"
+    measure.write_two_columns(os.path.join(directory, "step_model.txt"), model_time, model_vout, header_line)
+    measure.write_two_columns(os.path.join(directory, "step_spice.txt"), spice_time, spice_vout, header_line)
+
+    figures = {"agreement_pct": measure.agreement_pct(settled_model, settled_spice),
+               "step_model_v": settled_model, "step_spice_v": settled_spice}
+    figures.update(model)
+    figures.update({"param_" + name: values[name] for name in PARAMETERS})
+    return figures
+
+
+def main():
+    try:
+        figures = run()
+    except (BenchError, measure.MeasureError, OSError) as error:
+        sys.exit(f"model bench: {error}")
+    for name, value in figures.items():
+        if math.isnan(value) or math.isinf(value):
+            sys.exit(f"model bench: {name} is not finite")
+        print(f"{name} = {value:+.6g}")
+
+
+if __name__ == "__main__":
+    main()
