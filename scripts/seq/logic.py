@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ============================================================================
-# logic.py -- sequencer testbench and reset test in Icarus
+# logic.py -- sequencer testbenches and reset test in Icarus
 # ============================================================================
 
 import os
@@ -13,6 +13,9 @@ WORK = os.path.join("build", "seq", "logic")
 RTL = "rtl/apuchop_seq.sv"
 BENCH = "tb/apuchop_seq_tb.sv"
 RESET = "tb/apuchop_seq_reset_tb.sv"
+MODEL = "model/apuchop_model.sv"
+WAKE = "tb/apuchop_wake_tb.sv"
+ARGS = "model/tt.args"
 
 
 class LogicError(Exception):
@@ -29,6 +32,38 @@ def read_figure(log, name):
     return int(values[0])
 
 
+def read_checks(log):
+    """Return the number of checks that a self-checking bench made, at least one."""
+    checks = read_figure(log, "checks")
+    if checks == 0:
+        raise LogicError("the bench made no checks")
+    return checks
+
+
+def read_args(text):
+    """Return the '+name=value' lines of a parameter set, comments and blank lines left out."""
+    args, names = [], set()
+    for number, line in enumerate(text.splitlines(), 1):
+        line = line.strip()
+        if not line or line.startswith("#"):
+            continue
+        match = re.fullmatch(r"\+([A-Za-z_]\w*)=(\S+)", line)
+        if not match:
+            raise LogicError(f"parameter line {number} is not '+name=value': {line}")
+        name, value = match.groups()
+        try:
+            float(value)
+        except ValueError:
+            raise LogicError(f"parameter {name} is not a number: {value}") from None
+        if name in names:
+            raise LogicError(f"parameter {name} is given twice")
+        names.add(name)
+        args.append(line)
+    if not args:
+        raise LogicError("the parameter set is empty")
+    return args
+
+
 def run(command):
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     if result.returncode != 0:
@@ -36,14 +71,17 @@ def run(command):
     return result.stdout
 
 
-def simulate(name, sources, figure):
+def simulate(name, sources, figure, plusargs=()):
     image = os.path.join(WORK, name + ".vvp")
     run(["iverilog", "-g2012", "-o", image] + sources)
-    log = run(["vvp", "-n", image])
+    log = run(["vvp", "-n", image] + list(plusargs))
     with open(os.path.join(ROOT, WORK, name + ".log"), "w") as handle:
         handle.write(log)
     value = read_figure(log, figure)
-    print(f"{name}: {figure} {value}")
+    if figure == "failures":
+        print(f"{name}: {figure} {value} of {read_checks(log)} checks")
+    else:
+        print(f"{name}: {figure} {value}")
     return value
 
 
@@ -58,8 +96,13 @@ def main():
                  os.path.join(models, "sg13g2_stdcell.v"),
                  os.path.join(models, "sg13g2_udp.v")]
 
+        with open(os.path.join(ROOT, ARGS)) as handle:
+            typical = read_args(handle.read())
+
         failures = simulate("bench_rtl", [RTL, BENCH], "failures")
         failures += simulate("bench_gates", gates + [BENCH], "failures")
+        failures += simulate("wake_rtl", [RTL, MODEL, WAKE], "failures", typical)
+        failures += simulate("wake_gates", gates + [MODEL, WAKE], "failures", typical)
         unknown = max(simulate("reset_rtl", [RTL, RESET], "unknown_outputs"),
                       simulate("reset_gates", gates + [RESET], "unknown_outputs"))
     except (LogicError, KeyError, OSError) as error:
