@@ -1,31 +1,62 @@
 #!/usr/bin/env python3
 # ============================================================================
-# plots.py -- datasheet plots from the chain bench at tt
+# plots.py -- datasheet plots from a sign-off run
 # ============================================================================
+import argparse
+import io
 import os
 import sys
 
 import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
+from PIL import Image  # noqa: E402
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import chain_post  # noqa: E402
+import datasheet_runs as runs  # noqa: E402
 import wave  # noqa: E402
 
-RUN = "build/signoff/apuchop.sim.chain/spec/chain/tt/chain.txt"
-OUT = "doc/chain_tt.png"
+RUN = "build/signoff/apuchop"
+DPI = 100
+COLOURS = {"tt": "tab:blue", "ss_cold": "tab:green", "ff_hot": "tab:red"}
+STYLES = ["-", "--", ":", "-."]
+PM_LIMITS = {"dm": 55.0, "cm": 45.0}
+NOISE_LIMIT = 40.0
+OFFSET_LIMIT = 50.0
+PARAMETER_UNITS = {"temp": "C", "vicm": "V", "vdd": "V"}
 
 
-def main():
-    run = sys.argv[1] if len(sys.argv) > 1 else RUN
-    if not os.path.exists(run):
-        sys.exit(f"plots: {run} is missing, run 'make chain' first")
-    time, data = wave.read_columns(run, chain_post.COLUMNS)
+def title(figure, what, run, kind):
+    figure.suptitle(f"{what}\nrun {runs.run_name(run)}, {kind}", fontsize=10)
+
+
+def save(figure, path):
+    figure.tight_layout()
+    buffer = io.BytesIO()
+    figure.savefig(buffer, dpi=DPI, format="png")
+    plt.close(figure)
+
+    # A palette of 64 colours keeps each plot near 30 kB for the repository
+    image = Image.open(buffer).convert("RGB").quantize(colors=64)
+    image.save(path, optimize=True)
+    print(f"plots: wrote {path}")
+
+
+# ----------------------------------------------------------------------------
+# Wake and 20 mV reading
+# ----------------------------------------------------------------------------
+def plot_chain(run, out, configs):
+    path = os.path.join(run, "spec", "chain", "tt", "chain.txt")
+    kind = runs.netlist_kind(run)
+    try:
+        time, data = wave.read_columns(path, chain_post.COLUMNS)
+        final = wave.settled_average(time, data["vout"], 5e-6, 1)
+    except wave.WaveError as error:
+        raise runs.RunError(str(error)) from None
     micro = [instant * 1e6 for instant in time]
-    final = wave.settled_average(time, data["vout"], 5e-6, 1)
 
-    figure, (upper, lower) = plt.subplots(2, 1, sharex=True, figsize=(7, 5), dpi=100)
+    figure, (upper, lower) = plt.subplots(2, 1, sharex=True, figsize=(7, 5))
     upper.plot(micro, data["vout"], linewidth=0.6, label="outp - outn")
     upper.axhline(final * 1.005, color="grey", linewidth=0.5, linestyle="--")
     upper.axhline(final * 0.995, color="grey", linewidth=0.5, linestyle="--", label="final +-0.5 %")
@@ -41,10 +72,155 @@ def main():
     lower.legend(loc="upper right", fontsize=8)
     lower.grid(linewidth=0.3)
 
-    figure.suptitle("apuchop wake and 20 mV reading, schematic, tt (chain bench)", fontsize=10)
-    figure.tight_layout()
-    figure.savefig(OUT)
-    print(f"wrote {OUT}")
+    title(figure, "Wake and 20 mV reading at tt (chain bench)", run, kind)
+    save(figure, os.path.join(out, "chain_tt.png"))
+
+
+# ----------------------------------------------------------------------------
+# Loop gain and phase, static choppers
+# ----------------------------------------------------------------------------
+def plot_loop(run, out, configs):
+    kind = runs.netlist_kind(run)
+    figure, axes = plt.subplots(2, 2, sharex=True, figsize=(8, 5.5))
+    for column, mode in enumerate(["dm", "cm"]):
+        magnitude, phase = axes[0][column], axes[1][column]
+        conditions = runs.bench_runs(run, "loop", f"loop_{mode}.txt")
+        levels = sorted({parameters.get("vicm", "") for _, parameters, _ in conditions})
+        for corner, parameters, path in conditions:
+            frequency, gain, angle = runs.read_loop(path)
+            style = STYLES[levels.index(parameters.get("vicm", "")) % len(STYLES)]
+            label = corner + (f", vicm {parameters['vicm']} V" if "vicm" in parameters else "")
+            magnitude.semilogx(frequency, gain, color=COLOURS[corner], linestyle=style, linewidth=0.7,
+                               label=label)
+            phase.semilogx(frequency, angle, color=COLOURS[corner], linestyle=style, linewidth=0.7)
+        magnitude.axhline(0, color="grey", linewidth=0.5)
+        magnitude.set_ylim(-60, 140)
+        phase.set_ylim(-270, 10)
+        phase.set_yticks(range(-270, 1, 45))
+        phase.axhline(PM_LIMITS[mode] - 180, color="grey", linewidth=0.5, linestyle="--",
+                      label=f"-180 + {PM_LIMITS[mode]:g} deg")
+        magnitude.set_title(f"{mode.upper()} loop", fontsize=9)
+        magnitude.set_ylabel("loop gain (dB)")
+        phase.set_ylabel("phase (deg)")
+        phase.set_xlabel("frequency (Hz)")
+        magnitude.legend(fontsize=6, loc="lower left")
+        phase.legend(fontsize=6, loc="lower left")
+        for axis in (magnitude, phase):
+            axis.grid(linewidth=0.3)
+    title(figure, "Loop gain with static choppers (loop bench)", run, kind)
+    save(figure, os.path.join(out, "loop.png"))
+
+
+# ----------------------------------------------------------------------------
+# Input noise estimate
+# ----------------------------------------------------------------------------
+def plot_noise(run, out, configs):
+    kind = runs.netlist_kind(run)
+    curves = []
+    for corner, parameters, path in runs.bench_runs(run, "noise", "noise.txt"):
+        points = runs.read_points(path)
+        condition = ", ".join(f"{key} {value} {PARAMETER_UNITS.get(key, '')}".strip()
+                              for key, value in sorted(parameters.items()))
+        curves.append((f"{corner}, {condition}" if condition else corner, points))
+
+    figure, axis = plt.subplots(figsize=(6, 3.5))
+    for index, (label, points) in enumerate(curves):
+        frequencies = [frequency for frequency, _ in points]
+        densities = [density for _, density in points]
+        axis.loglog(frequencies, densities, linewidth=0.9, linestyle=STYLES[index % len(STYLES)], label=label)
+    axis.axhline(NOISE_LIMIT, color="tab:red", linewidth=0.8, linestyle="--",
+                 label=f"limit {NOISE_LIMIT:g} at 200 kHz")
+    axis.axvline(200e3, color="grey", linewidth=0.5)
+    axis.set_xlabel("frequency (Hz)")
+    axis.set_ylabel("input noise (nV/rtHz)")
+    axis.legend(fontsize=8, loc="upper right")
+    axis.grid(which="both", linewidth=0.3)
+    title(figure, "Input noise, .noise estimate of the unchopped amplifier (noise bench)", run, kind)
+    save(figure, os.path.join(out, "noise.png"))
+
+
+# ----------------------------------------------------------------------------
+# Offset of the mismatch samples
+# ----------------------------------------------------------------------------
+def plot_mismatch(run, out, configs):
+    kind = runs.netlist_kind(run)
+    groups = runs.read_samples(os.path.join(run, "spec", "values.csv"), "chop.offset_uv", configs)
+
+    # Rows that judge the same runs (a sweep that pins duty or vdd) are drawn once
+    series = {}
+    for (row, where), samples in sorted(groups.items()):
+        key = (where, tuple(sorted(samples.items())))
+        series.setdefault(key, []).append(row)
+
+    figure, axis = plt.subplots(figsize=(7, 3.8))
+    markers = ["o", "s", "^", "v", "D", "x", "+", "*"]
+    for index, ((where, samples), rows) in enumerate(series.items()):
+        offset = (index - (len(series) - 1) / 2) * 0.08
+        axis.plot([number + offset for number, _ in samples], [value for _, value in samples],
+                  linestyle="none", marker=markers[index % len(markers)], markersize=4,
+                  label=f"{' and '.join(rows)}, {where}")
+    for bound in (-OFFSET_LIMIT, OFFSET_LIMIT):
+        axis.axhline(bound, color="tab:red", linewidth=0.8, linestyle="--")
+    axis.axhline(0, color="grey", linewidth=0.5)
+    axis.set_xlabel("mismatch sample")
+    axis.set_ylabel("input offset (uV)")
+    axis.set_ylim(-1.3 * OFFSET_LIMIT, 1.3 * OFFSET_LIMIT)
+    axis.legend(fontsize=6, loc="lower right", ncol=2)
+    axis.grid(linewidth=0.3)
+    title(figure, "Chopped offset of the mismatch samples (chop bench)", run, kind)
+    save(figure, os.path.join(out, "offset_mismatch.png"))
+
+
+# ----------------------------------------------------------------------------
+# Model against transistors, 20 mV step
+# ----------------------------------------------------------------------------
+def plot_model(run, out, configs):
+    kind = runs.netlist_kind(run)
+    models = runs.bench_runs(run, "model", "step_model.txt")
+    figure, axis = plt.subplots(figsize=(7, 3.8))
+    for corner, parameters, model_path in models:
+        spice_path = os.path.join(os.path.dirname(model_path), "step_spice.txt")
+        for path, style, source in ((spice_path, "-", "transistors"), (model_path, "--", "model")):
+            time, vout = runs.read_step(path)
+            axis.plot([instant * 1e6 for instant in time], vout, color=COLOURS[corner], linestyle=style,
+                      linewidth=0.8, label=f"{corner}, {source}")
+    axis.set_xlabel("time (us)")
+    axis.set_ylabel("differential output (V)")
+    axis.legend(fontsize=7, loc="lower right")
+    axis.grid(linewidth=0.3)
+    title(figure, "Model against transistors, 20 mV step (model bench)", run, f"model and {kind}")
+    save(figure, os.path.join(out, "model_step.png"))
+
+
+PLOTS = {
+    "chain":    plot_chain,
+    "loop":     plot_loop,
+    "noise":    plot_noise,
+    "mismatch": plot_mismatch,
+    "model":    plot_model,
+}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser()
+    parser.add_argument("run", nargs="?", default=RUN, help="sign-off run folder")
+    parser.add_argument("--only", action="append", choices=sorted(PLOTS), help="draw only these plots")
+    parser.add_argument("--out", default="doc")
+    parser.add_argument("--config", action="append",
+                        help="configuration naming the rows (default: the project's two)")
+    args = parser.parse_args(argv)
+    for folder in (args.run, args.out):
+        if not os.path.isdir(folder):
+            sys.exit(f"plots: folder {folder} is missing")
+    failed = []
+    for name in args.only or PLOTS:
+        try:
+            PLOTS[name](args.run, args.out, args.config or runs.CONFIGS)
+        except runs.RunError as error:
+            print(f"plots: {name} not drawn: {error}", file=sys.stderr)
+            failed.append(name)
+    if failed:
+        sys.exit(f"plots: failed: {', '.join(failed)}")
 
 
 if __name__ == "__main__":

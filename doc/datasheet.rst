@@ -1,0 +1,822 @@
+.. ============================================================================
+.. datasheet.rst -- apuchop datasheet
+.. ============================================================================
+
+=================
+apuchop datasheet
+=================
+
+1. Description
+==============
+
+apuchop is a chopper-stabilized, fully differential amplifier with a gain of
+20, a hard macro on IHP SG13G2 with sg13_hv devices. It senses a drop of up to
+20 mV across an on-die metal shunt for per-rail power telemetry and drives a
+differential ADC input with an untrimmed offset below 50 uV. The analog part
+runs from avdd and a small sequencer on the core supply dvdd wakes it from
+power-down.
+
+The gain is set by crossed rppd networks around a two-stage amplifier. The
+input chopper CH1 is placed between the summing nodes and the gates of the
+pMOS input pair, where it carries no DC current. The output chopper sits
+inside both cascodes of the folded-cascode first stage (CH2n below the nMOS
+folding cascodes, CH2p below the pMOS cascodes), so the first stage keeps its
+bandwidth at the 200 kHz chopper frequency and the mismatch of the input
+pair, sinks and loads is modulated away. A pMOS Miller common-source second
+stage drives the 2 pF loads, two pMOS differential pairs hold the output
+common mode at vcm, and a beta multiplier with start-up biases every block.
+Because chopper ripple stays on the outputs, offset, gain and settled outputs
+are averages over whole chopper periods.
+
+The block diagram is shown below.
+
+::
+
+               +------------------------ R2 (5 x 40k) <------------------- outn
+               |                                                            |
+  inp -R1(4||40k)- sump --[CH1]-- gp --+  stage 1: pMOS pair,  +-- o1p --[stage 2]-- outp (2 pF)
+                           TG          |  folded cascode,      |      pMOS Miller CS
+  inn -R1(4||40k)- sumn --[CH1]-- gn --+  CH2n, CH2p inside    +-- o1n --[stage 2]-- outn (2 pF)
+               |                          the cascodes  ^ cmc                        |
+               +------------------------ R2 <------------|------------------------ outp
+                                                         +--- [CMFB: two pMOS pairs] <-- outp, outn, vcm
+     clk, pd --> [sequencer, dvdd] --> [level shifters] --> [clkgen] --> ph1 ph1b ph2 ph2b (CH1)
+                                                                     --> c1 c1b c2 c2b (CH2)
+                                                        --> bias_en --> [bias: beta multiplier, start-up]
+                                                        --> out_rst --> stage 2 reset to vcm
+
+2. Pins
+=======
+
+The macro has the pins listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 12 16 58
+
+   * - Pin
+     - Direction
+     - Domain
+     - Function
+   * - avdd
+     - supply
+     - 3.0 to 3.6 V
+     - analog supply
+   * - dvdd
+     - supply
+     - 1.08 to 1.32 V
+     - sequencer and level-shifter inputs
+   * - vss
+     - ground
+     -
+     - common ground and substrate
+   * - inp, inn
+     - input
+     - analog
+     - shunt sense, 0.6 to 1.1 V common mode, up to 20 mV of either sign
+   * - outp, outn
+     - output
+     - analog
+     - 20 times the input, common mode at vcm, 2 pF each
+   * - vcm
+     - input
+     - analog
+     - output common-mode reference, 0.85 V
+   * - clk
+     - input
+     - dvdd
+     - 200 kHz chopper clock, 50 % duty within 0.15 %
+   * - pd
+     - input
+     - dvdd
+     - power-down, active high, asynchronous
+   * - ready
+     - output
+     - dvdd
+     - high once the output is valid
+
+3. Recommended operating conditions
+===================================
+
+The macro is specified over the conditions below. The testbenches drive inp
+and inn through 20 Ohm each (shunt and Kelvin lines), vcm through 1 kOhm, and
+clk and pd from a kit buffer cell on dvdd.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 12 12 12
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+     - Unit
+   * - Analog supply avdd
+     - 3.0
+     - 3.3
+     - 3.6
+     - V
+   * - Core supply dvdd
+     - 1.08
+     - 1.2
+     - 1.32
+     - V
+   * - Temperature
+     - -40
+     - 27
+     - 125
+     - C
+   * - Input common mode
+     - 0.6
+     -
+     - 1.1
+     - V
+   * - Differential input
+     - -20
+     -
+     - 20
+     - mV
+   * - vcm reference
+     -
+     - 0.85
+     -
+     - V
+   * - Chopper clock frequency
+     -
+     - 200
+     -
+     - kHz
+   * - Chopper clock duty
+     - 49.85
+     - 50
+     - 50.15
+     - %
+   * - Load on each output
+     -
+     - 2
+     -
+     - pF
+
+The clk duty limit comes from the offset budget. A duty error d leaves about
+2d times the unchopped offset (1.5 mV sigma) as a residual, so at 0.15 % the
+two phases stay equal within 15 ns and the term adds about 4.5 uV of sigma.
+
+Every figure is judged at the three corners below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 12 12 12 12 36
+
+   * - Corner
+     - Process
+     - avdd (V)
+     - dvdd (V)
+     - Temp (C)
+     - Passives (rppd, cmim)
+   * - tt
+     - tt
+     - 3.3
+     - 1.2
+     - 27
+     - typical
+   * - ss_cold
+     - ss
+     - 3.0
+     - 1.08
+     - -40
+     - worst case
+   * - ff_hot
+     - ff
+     - 3.6
+     - 1.32
+     - 125
+     - best case
+
+4. Electrical characteristics
+=============================
+
+Every transistor figure is simulated in ngspice with the kit's models. In
+``signoff/apuchop.toml`` the core (CH1 and stage 1) is simulated as extracted
+from its layout, and every other block on its schematic. signoff's status
+text reads "on the schematic" for such a mixed netlist. A cell with several
+figures at a corner (two common modes, two temperatures, ten mismatch
+samples) gives their range, and n/a marks a corner that the row does not
+cover. The tables are written by ``make plots`` (``scripts/datasheet.py``)
+from the folder of a ``signoff run signoff/apuchop.toml``. In this revision
+they are filled from the results table of the README, which holds the
+figures of the last full sign-off run on this design.
+
+.. begin datasheet-source (generated by scripts/datasheet.py)
+
+The figures in the tables below are generated by ``scripts/datasheet.py`` from the results table of the README (``README.md``), which holds the figures of the last full ``signoff run signoff/apuchop.toml``.
+
+.. end datasheet-source
+
+4.1 Specification rows
+----------------------
+
+The rows of the specification, with their limits, are listed below.
+
+.. begin datasheet-characteristics (generated by scripts/datasheet.py)
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 30 12 6 10 10 10 10
+
+   * - Row
+     - Parameter
+     - Limit
+     - Unit
+     - tt
+     - ss_cold
+     - ff_hot
+     - Status
+   * - ``read_typ``
+     - Reading error for a 20 mV drop, whole circuit, typical corner (gain 1% plus 50 uV of offset)
+     - at least -1.25, at most 1.25
+     - %
+     - -0.2006
+     - n/a
+     - n/a
+     - met on the schematic
+   * - ``read``
+     - Reading error for a 20 mV drop, whole circuit (gain 1% plus 50 uV of offset)
+     - at least -1.25, at most 1.25
+     - %
+     - -0.2006
+     - -0.184
+     - -0.2212
+     - met on the schematic
+   * - ``vocm``
+     - Output common mode held at 0.85 V
+     - at least 0.82, at most 0.88
+     - V
+     - 0.8492
+     - 0.852
+     - 0.8465
+     - met on the schematic
+   * - ``wake``
+     - pd release to output within 0.5% of final, bias from zero
+     - at most 20
+     - us
+     - 15.2
+     - 15.16
+     - 15.16
+     - met on the schematic
+   * - ``iactive``
+     - Active current, both supplies
+     - at most 0.7
+     - mA
+     - 0.6188
+     - n/a
+     - n/a
+     - met on the schematic
+   * - ``offset``
+     - Input offset while chopping
+     - at least -50, at most 50
+     - uV
+     - -0.01583 to -0.01002
+     - 0.001022 to 0.01022
+     - -0.05543 to -0.04911
+     - met on the schematic
+   * - ``gain``
+     - Differential gain
+     - at least 19.8, at most 20.2
+     -
+     - 19.96
+     - 19.96
+     - 19.96
+     - met on the schematic
+   * - ``pm_dm``
+     - Differential loop phase margin
+     - at least 55
+     - deg
+     - 75.56 to 75.81
+     - 76.46 to 76.75
+     - 74.13 to 74.37
+     - met on the schematic
+   * - ``pm_cm``
+     - Common-mode loop phase margin
+     - at least 45
+     - deg
+     - 57.71 to 57.91
+     - 61.4 to 61.64
+     - 52.25 to 52.37
+     - met on the schematic
+   * - ``startup``
+     - Bias start-up from zero to within 2% of final
+     - at most 5
+     - us
+     - 0.1984
+     - 0.2539
+     - 0
+     - met on the schematic
+   * - ``noise``
+     - Input noise at 200 kHz, .noise estimate of the unchopped amplifier
+     - at most 40
+     - nV/rtHz
+     - 24.68 to 29.34
+     - n/a
+     - n/a
+     - met on the schematic
+   * - ``ipd``
+     - Power-down current, both supplies
+     - at most 2
+     - uA
+     - n/a
+     - n/a
+     - 0.4792
+     - met on the schematic
+
+.. end datasheet-characteristics
+
+The input noise is a ``.noise`` estimate of the unchopped amplifier with
+both choppers held in one state, because ngspice has no periodic noise
+analysis. The phase margins are taken with the choppers held static and the
+loop broken at the outputs by double injection.
+
+.. figure:: loop.png
+
+   Loop gain and phase of the differential and common-mode loops at the
+   three corners and both input common modes, from the loop bench of run
+   ``datasheet-loop`` (extracted core, other blocks on schematic).
+
+.. figure:: noise.png
+
+   Input noise density at 200 kHz, a ``.noise`` estimate, from the noise
+   bench of run ``datasheet-noise`` (extracted core, other blocks on
+   schematic).
+
+4.2 Design rows
+---------------
+
+The project holds the design to its own rows as well (clock phases, start-up
+branch, reset and sleep currents, loop gain, polarity and the supply
+crossings). They are listed below.
+
+.. begin datasheet-design (generated by scripts/datasheet.py)
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 30 12 6 10 10 10 10
+
+   * - Row
+     - Parameter
+     - Limit
+     - Unit
+     - tt
+     - ss_cold
+     - ff_hot
+     - Status
+   * - ``phase_match``
+     - ph1 and ph2 lengths differ by at most 15 ns
+     - at least -15, at most 15
+     - ns
+     - -0.1127
+     - -0.05334
+     - -0.1322
+     - met on the schematic
+   * - ``ch2_overlap``
+     - CH2 make-before-break overlap
+     - at least 0, at most 2
+     - ns
+     - 0.337
+     - 0.3795
+     - 0.3294
+     - met on the schematic
+   * - ``ch2_overlap_min``
+     - Shortest CH2 overlap over every edge, no break-before-make
+     - at least 0
+     - ns
+     - 0.2882
+     - 0.3169
+     - 0.288
+     - met on the schematic
+   * - ``ch2_in_gap``
+     - CH2 transition inside the CH1 gap
+     - at least 0
+     - ns
+     - 4.883
+     - 4.577
+     - 5.755
+     - met on the schematic
+   * - ``phase_edges``
+     - Missing edges on the eight phase nets
+     - at most 0
+     -
+     - 0
+     - 0
+     - 0
+     - met on the schematic
+   * - ``startup_branch``
+     - Start-up branch current at 40 us, share of the bias current
+     - at most 1
+     - %
+     - 5.405e-07
+     - 1.648e-10
+     - 0.0004526
+     - met on the schematic
+   * - ``ivcm_reset``
+     - vcm pin current while the output is held, after the load settles
+     - at most 10
+     - uA
+     - 3.085
+     - 2.756
+     - 3.774
+     - met on the schematic
+   * - ``rewake``
+     - Wake after a pd pulse of 20 ns or 1 us at E0 + 1 us
+     - at most 20
+     - us
+     - 10.7 to 11.68
+     - 10.66 to 11.63
+     - 10.66 to 11.64
+     - met on the schematic
+   * - ``vocm_chop``
+     - Output common mode while chopping
+     - at least 0.82, at most 0.88
+     - V
+     - 0.8477 to 0.8492
+     - 0.8504 to 0.852
+     - 0.8446 to 0.8465
+     - met on the schematic
+   * - ``ivcm_sleep``
+     - vcm pin current in power-down
+     - at least -0.1, at most 0.1
+     - uA
+     - n/a
+     - n/a
+     - -0.0004025
+     - met on the schematic
+   * - ``iin_sleep``
+     - inp pin current in power-down (the reset path to vcm is open)
+     - at least -0.1, at most 0.1
+     - uA
+     - n/a
+     - n/a
+     - -0.0009099
+     - met on the schematic
+   * - ``loop_gain_dc``
+     - Differential loop gain at 0.01 Hz, below the dominant pole; a first-stage cascode in triode brings it near 73 dB
+     - at least 80
+     - dB
+     - 109.1 to 109.7
+     - 114.3 to 115.1
+     - 90.94 to 90.96
+     - met on the schematic
+   * - ``polarity_straight``
+     - Output for +20 mV with both choppers held straight
+     - at least 0.39, at most 0.41
+     - V
+     - 0.3992
+     - n/a
+     - n/a
+     - met on the schematic
+   * - ``polarity_crossed``
+     - Output for +20 mV with both choppers held crossed
+     - at least 0.39, at most 0.41
+     - V
+     - 0.3992
+     - n/a
+     - n/a
+     - met on the schematic
+   * - ``vocm_cross_ff``
+     - Output common mode while chopping, worst segment, ff, 125 C, 3.0 V
+     - at least 0.82, at most 0.88
+     - V
+     - n/a
+     - n/a
+     - 0.8454 to 0.8532
+     - met on the schematic
+   * - ``vocm_cross_ss``
+     - Output common mode while chopping, worst segment, ss, -40 C, 3.6 V
+     - at least 0.82, at most 0.88
+     - V
+     - n/a
+     - 0.8493 to 0.8503
+     - n/a
+     - met on the schematic
+   * - ``seq_sleep``
+     - Sequencer dvdd current with pd high, clock running
+     - at most 0.5
+     - uA
+     - 0.02049
+     - 0.01588
+     - 0.4189
+     - met on the schematic
+   * - ``seq_e0``
+     - pd release 10 ns after a falling clk edge to the first chop_clk edge (E0)
+     - at least 7.4, at most 7.6
+     - us
+     - 7.49
+     - 7.49
+     - 7.49
+     - met on the schematic
+   * - ``seq_steps``
+     - Sequencer steps off their time by more than 20 ns, or outputs high while held low
+     - at most 0
+     -
+     - 0
+     - 0
+     - 0
+     - met on the schematic
+
+.. end datasheet-design
+
+4.3 Sequencer logic and flow
+----------------------------
+
+The sequencer rows below come from logic simulation and from the kit's
+OpenROAD flow, not from transistors.
+
+.. begin datasheet-sequencer (generated by scripts/datasheet.py)
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 30 12 6 10 10 10 10
+
+   * - Row
+     - Parameter
+     - Limit
+     - Unit
+     - tt
+     - ss_cold
+     - ff_hot
+     - Status
+   * - ``logic_bench``
+     - Sequencer self-checking bench, failed checks
+     - at most 0
+     -
+     - 0
+     - n/a
+     - n/a
+     - met
+   * - ``logic_reset``
+     - Sequencer reset test in Icarus, unknown outputs
+     - at most 0
+     -
+     - 0
+     - n/a
+     - n/a
+     - met
+   * - ``flow_route``
+     - Sequencer routed by the kit flow, router violations
+     - at most 0
+     -
+     - 0
+     - n/a
+     - n/a
+     - met
+   * - ``flow_setup``
+     - Sequencer setup slack, worst of slow and fast with 5% derate
+     - at least 0
+     - ns
+     - 2498
+     - n/a
+     - n/a
+     - met
+   * - ``flow_hold``
+     - Sequencer hold slack, worst of slow and fast with 5% derate
+     - at least 0
+     - ns
+     - 0.3111
+     - n/a
+     - n/a
+     - met
+
+.. end datasheet-sequencer
+
+5. Mismatch
+===========
+
+5.1 Ten-sample rows
+-------------------
+
+The rows below are judged on ten fixed-seed mismatch samples at tt, with the
+resistors mismatched as well. Every sample must hold.
+
+.. begin datasheet-mismatch (generated by scripts/datasheet.py)
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 30 12 6 10 10 10 10
+
+   * - Row
+     - Parameter
+     - Limit
+     - Unit
+     - tt
+     - ss_cold
+     - ff_hot
+     - Status
+   * - ``offset_mismatch``
+     - Input offset while chopping, mismatch with resistors
+     - at least -50, at most 50
+     - uV
+     - -9.703 to 12.41
+     - n/a
+     - n/a
+     - met on the schematic
+   * - ``gain_mismatch``
+     - Differential gain under mismatch
+     - at least 19.8, at most 20.2
+     -
+     - 19.95 to 19.97
+     - n/a
+     - n/a
+     - met on the schematic
+   * - ``drift``
+     - Offset drift, -40 C to 125 C, mismatch with resistors
+     - at least -0.2, at most 0.2
+     - uV/C
+     - -0.02017 to 0.01114
+     - n/a
+     - n/a
+     - met on the schematic (stretch)
+   * - ``vocm_chop_mismatch``
+     - Output common mode while chopping, under mismatch
+     - at least 0.82, at most 0.88
+     - V
+     - 0.8382 to 0.8548
+     - n/a
+     - n/a
+     - met on the schematic
+   * - ``offset_duty``
+     - Input offset while chopping, mismatch, clk at the duty limit of 49.85 %
+     - at least -50, at most 50
+     - uV
+     - -10.12 to 15.93
+     - n/a
+     - n/a
+     - met on the schematic
+
+.. end datasheet-mismatch
+
+.. figure:: offset_mismatch.png
+
+   Chopped input offset of each mismatch sample against the 50 uV limits,
+   from the chop bench of run ``mismatch-crossings-ff_hot-3.0`` (ff, 125 C,
+   avdd 3.0 V, vicm 1.1 V, schematic). This is the supply-crossing run of
+   ``make mismatch-crossings``. The plot is redrawn from the ten-sample rows
+   at tt when a full sign-off run folder is given to ``make plots``.
+
+5.2 Thirty-sample run
+---------------------
+
+``make mismatch30`` runs the chop bench with 30 samples at tt on the core's
+schematic, at both common modes, and summarises mean, sigma and the worst
+sample. Its summary is shown below.
+
+.. begin datasheet-mismatch30 (generated by scripts/datasheet.py)
+
+Not yet run: ``runs/mismatch30.log`` is absent, so the 30-sample run of ``make mismatch30`` has no figures here.
+
+.. end datasheet-mismatch30
+
+6. Wake sequence and power-down
+===============================
+
+The sequencer synchronizes the release of pd on a falling and then a rising
+clk edge, so the release edge E0 comes 2.5 to 7.5 us after pd falls (clock
+period T of 5 us). Its steps are listed below, timed from the fall of pd.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 20 64
+
+   * - Event
+     - Time after pd falls
+     - Action
+   * - pd falls
+     - 0
+     - bias_en rises at once, so the bias starts from zero. out_rst rises and
+       holds outp and outn at vcm with the second stage off.
+   * - E0
+     - 2.5 to 7.5 us
+     - chop_en rises, and chop_clk starts with a whole high phase.
+   * - E0 + T/2
+     - 5 to 10 us
+     - out_rst falls and the loop closes.
+   * - E0 + 2T
+     - 12.5 to 17.5 us
+     - ready rises.
+
+The wake time is the earliest time after pd falls from which every
+one-period average of the differential output lies within 0.5 % of its final
+value (row ``wake``, limit 20 us). With pd released 10 ns after a falling clk
+edge, E0 comes at 7.49 us (row ``seq_e0``), the latest case, and the output
+is valid before ready rises at 17.49 us.
+
+.. figure:: chain_tt.png
+
+   Wake from power-down and a 20 mV reading at tt, from the chain bench of
+   run ``lead-full`` (extracted core, other blocks on schematic). pd falls
+   at 2.5 us, the chopper starts at E0 (10 us) and the reset opens half a
+   period later.
+
+pd clears every register asynchronously. When pd rises, bias_en, chop_en,
+chop_clk, out_rst and ready fall at once, CH1 opens, every current-source
+gate is taken to its rail and the summed current of both supplies falls to
+the ``ipd`` figure (limit 2 uA at ff, 3.6 V, 125 C). A pd pulse of 20 ns or
+1 us at E0 + 1 us restarts the sequence, and the wake is then timed from the
+last release (row ``rewake``). vcm carries the input
+network's current only while out_rst holds the outputs, up to 2.4 uA by
+calculation, plus the charge of the 2 pF loads (row ``ivcm_reset``).
+
+7. Layout of the drawn core
+===========================
+
+The core (CH1 and stage 1, ``apuchop_core``) is drawn by ``layout/core.py``
+from the kit's nmosHV and pmosHV cells and measures 215.5 x 138.9 um. Every
+device sits in its own tap ring, the input pair is a cross-quad with dummies
+at the row ends, and the sinks, loads, cascodes and both current choppers are
+mirrored about the vertical axis. ``signoff/apuchop_core.toml`` holds the
+core to zero DRC errors in the kit's two KLayout decks, an LVS match and its
+first-stage gain on the extracted netlist. Because the kit's LVS folds
+fingers into width, ``make layout-checks`` compares every drawn finger with
+the schematic's w and ng and measures the LU.b tie distance and the
+wide-metal spacing rules with the project's own scripts.
+
+.. figure:: core_layout.png
+
+   The drawn core, plotted by ``layout/plot.py`` from the layout that
+   ``layout/core.py`` writes.
+
+8. Model
+========
+
+The timed real-number model (``model/apuchop_model.sv``) covers gain, offset, one dominant pole,
+power-down current and wake delay. Its parameters come from block
+simulations at the same corner, and its settled output for a 20 mV step is
+compared with the transistors (row ``model``). The model row and the
+figures that the model bench prints at each corner are listed below.
+
+.. begin datasheet-model (generated by scripts/datasheet.py)
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 30 12 6 10 10 10 10
+
+   * - Row
+     - Parameter
+     - Limit
+     - Unit
+     - tt
+     - ss_cold
+     - ff_hot
+     - Status
+   * - ``model``
+     - Model against transistors, settled output for a 20 mV step
+     - at least -0.5, at most 0.5
+     - %
+     - n/a
+     - n/a
+     - n/a
+     - not measured
+
+The model parameters come from the model bench of a sign-off run folder. None was given, so the parameter table is empty.
+
+.. end datasheet-model
+
+``make plots`` draws the model's and the transistors' response to the 20 mV
+step (``model_step.png``) from the files that the model bench writes. That
+plot is not in this revision, because the model bench had not written them
+when the plots were drawn.
+
+9. Not yet verified
+===================
+
+The items below stand in ``signoff/pending``. Each is still run and printed
+where a bench exists, and no release is cut while one stands.
+
+.. begin datasheet-pending (generated by scripts/datasheet.py)
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - Item
+     - Reason
+   * - ``apuchop:spec:model``
+     - model.agreement_pct has no bench: the timed real-number model is not built yet
+   * - ``model``
+     - model/apuchop_model.sv and its parameter extraction from block simulations are not built yet
+   * - ``fault_circuit_offset``
+     - planted circuit fault, not written yet
+   * - ``fault_circuit_model``
+     - planted circuit fault that moves a model figure, not written yet
+   * - ``fault_logic``
+     - planted sequencer fault, not written yet
+   * - ``mismatch30_run``
+     - the 30-sample chop run at tt (make mismatch30) was not completed on the repaired design, so the output common mode sigma is shown on 10 samples only
+   * - ``vocm_sigma_goal``
+     - output common-mode sigma 4.8 mV (10 samples at tt, both common modes, worst segment, extracted core) against the 4 mV goal of the first-cut review; one attempt recorded in doc/design_notes.rst 1.9
+
+.. end datasheet-pending
+
+Of the runs outside CI (design review, section 4), the 30-sample run was not
+completed, the ten-sample run at ss_cold and ff_hot (``make
+mismatch-corners``) was not repeated on the repaired design, and the log of
+``make crossings`` still holds the first cut's supply-crossing runs. The
+noise row is an estimate from ``.noise`` and not a measurement of the
+chopped amplifier. Offset drift is a stretch row, printed only.
