@@ -13,9 +13,9 @@ apuchop chain -- whole circuit reads a 20 mV drop
 vpd pds 0 pwl(0 {dvdd} {trel} {dvdd} {trel+1n} 0)
 
 .control
-optran 0 0 0 2n 20u 5u
+optran 0 0 0 2n 10u 5u
 save v(outp) v(outn) v(pd) v(xdut.out_rst) v(vcmr) v(vcm) i(vavdd) i(vdvdd)
-tran 2n 47.51u
+tran 2n 37.51u
 let vout = v(outp) - v(outn)
 let vocm = (v(outp) + v(outn)) / 2
 let ivcm = (v(vcmr) - v(vcm)) / 1k

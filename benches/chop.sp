@@ -8,7 +8,7 @@ apuchop chop -- offset, gain and common mode while chopping
 
 .param vicm=1.1
 .param duty=0.5
-.param tseg=20u
+.param tseg=7.5u
 .param tper=5u
 
 * ----------------------------------------------------------------------------
@@ -33,7 +33,7 @@ vin in0 0 pwl(0 {vicm} {tseg} {vicm} {tseg+100n} {vicm-0.01} {2*tseg} {vicm-0.01
 .save v(vdiff) v(vcmo)
 .tran 2n {3*tseg}
 .control
-optran 0 0 0 2n 20u 5u
+optran 0 0 0 2n 10u 5u
 run
 * stop here, or batch mode runs the analysis a second time
 quit

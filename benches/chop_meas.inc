@@ -8,14 +8,14 @@ bdiff vdiff 0 v=v(outp)-v(outn)
 bcm   vcmo  0 v=(v(outp)+v(outn))/2
 
 * ----------------------------------------------------------------------------
-* Two whole periods at the end of each segment
+* The last whole period of each segment
 * ----------------------------------------------------------------------------
-.meas tran vzero        avg v(vdiff) from={tseg-2*tper}   to={tseg}
-.meas tran vplus        avg v(vdiff) from={2*tseg-2*tper} to={2*tseg}
-.meas tran vminus       avg v(vdiff) from={3*tseg-2*tper} to={3*tseg}
-.meas tran vocm_zero_v  avg v(vcmo)  from={tseg-2*tper}   to={tseg}
-.meas tran vocm_plus_v  avg v(vcmo)  from={2*tseg-2*tper} to={2*tseg}
-.meas tran vocm_minus_v avg v(vcmo)  from={3*tseg-2*tper} to={3*tseg}
+.meas tran vzero        avg v(vdiff) from={tseg-tper}   to={tseg}
+.meas tran vplus        avg v(vdiff) from={2*tseg-tper} to={2*tseg}
+.meas tran vminus       avg v(vdiff) from={3*tseg-tper} to={3*tseg}
+.meas tran vocm_zero_v  avg v(vcmo)  from={tseg-tper}   to={tseg}
+.meas tran vocm_plus_v  avg v(vcmo)  from={2*tseg-tper} to={2*tseg}
+.meas tran vocm_minus_v avg v(vcmo)  from={3*tseg-tper} to={3*tseg}
 
 * ngspice quietly clips an average window at the end of the run, so every
 * figure also takes the value at the last instant, which fails on a run cut

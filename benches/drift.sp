@@ -19,7 +19,7 @@ vip ip0 0 {vicm}
 vin in0 0 {vicm}
 
 .control
-optran 0 0 0 2n 20u 5u
+optran 0 0 0 2n 10u 5u
 save v(outp) v(outn)
 
 * One sample stopped with a timestep error at the first clock edge at 125 C
@@ -30,14 +30,14 @@ option reltol=1e-4
 * Cold
 * ----------------------------------------------------------------------------
 option temp=-40
-tran 2n 30u
+tran 2n 17.5u
 let vdiff = v(outp) - v(outn)
-meas tran vcold avg vdiff from=20u to=30u
-meas tran high1 avg vdiff from=20u   to=22.5u
-meas tran low1  avg vdiff from=22.5u to=25u
-meas tran high2 avg vdiff from=25u   to=27.5u
-meas tran low2  avg vdiff from=27.5u to=30u
-meas tran endcold find vdiff at=29.99u
+meas tran vcold avg vdiff from=7.5u to=17.5u
+meas tran high1 avg vdiff from=7.5u  to=10u
+meas tran low1  avg vdiff from=10u   to=12.5u
+meas tran high2 avg vdiff from=12.5u to=15u
+meas tran low2  avg vdiff from=15u   to=17.5u
+meas tran endcold find vdiff at=17.49u
 let offset_cold_uv = 1e6 * vcold / 19.96 + 0 * endcold
 let raw_cold_uv    = 1e6 * (high1 + high2 - low1 - low2) / 4 / 21
 echo "offset_cold_uv = $&offset_cold_uv"
@@ -48,14 +48,14 @@ set cold = $&offset_cold_uv
 * Hot
 * ----------------------------------------------------------------------------
 option temp=125
-tran 2n 30u
+tran 2n 17.5u
 let vdiff = v(outp) - v(outn)
-meas tran vhot  avg vdiff from=20u to=30u
-meas tran high1 avg vdiff from=20u   to=22.5u
-meas tran low1  avg vdiff from=22.5u to=25u
-meas tran high2 avg vdiff from=25u   to=27.5u
-meas tran low2  avg vdiff from=27.5u to=30u
-meas tran endhot find vdiff at=29.99u
+meas tran vhot  avg vdiff from=7.5u to=17.5u
+meas tran high1 avg vdiff from=7.5u  to=10u
+meas tran low1  avg vdiff from=10u   to=12.5u
+meas tran high2 avg vdiff from=12.5u to=15u
+meas tran low2  avg vdiff from=15u   to=17.5u
+meas tran endhot find vdiff at=17.49u
 let offset_hot_uv = 1e6 * vhot / 19.96 + 0 * endhot
 let raw_hot_uv    = 1e6 * (high1 + high2 - low1 - low2) / 4 / 21
 echo "offset_hot_uv = $&offset_hot_uv"

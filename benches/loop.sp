@@ -53,7 +53,7 @@ xcln   outn 0 cap_cmim w=36.5u l=36.5u
 * Operating point from a transient with ramped supplies, as in rig.inc
 
 .control
-optran 0 0 0 2n 20u 5u
+optran 0 0 0 2n 10u 5u
 
 * differential, voltage then current
 alter @vinjp[acmag] = 0.5
@@ -80,6 +80,7 @@ let fc_dm_mhz = fc_dm / 1e6
 echo "pm_dm_deg = $&pm_dm_deg"
 echo "fc_dm_mhz = $&fc_dm_mhz"
 echo "loop_dm_db = $&dc_dm"
+wrdata loop_dm.txt tdm_db tdm_ph
 
 * common mode, voltage then current
 alter @iinjp[acmag] = 0
@@ -108,5 +109,6 @@ let fc_cm_mhz = fc_cm / 1e6
 echo "pm_cm_deg = $&pm_cm_deg"
 echo "fc_cm_mhz = $&fc_cm_mhz"
 echo "loop_cm_db = $&dc_cm"
+wrdata loop_cm.txt tcm_db tcm_ph
 .endc
 .end

@@ -17,12 +17,18 @@ vcmi in0 0 {vicm}
 vid  ip0 in0 dc 0 ac 1
 
 .control
-optran 0 0 0 2n 20u 5u
-noise v(outp,outn) vid lin 1 200k 200k
+optran 0 0 0 2n 10u 5u
+* Ten points a decade from 2 kHz, so that point 20 falls on 200 kHz
+noise v(outp,outn) vid dec 10 2k 20meg
 setplot noise1
-let vn_nv = inoise_spectrum * 1e9
-let vout_nv = onoise_spectrum * 1e9
+let at200k = 20
+let f200k_hz = frequency[at200k]
+let vn_nv = inoise_spectrum[at200k] * 1e9
+let vout_nv = onoise_spectrum[at200k] * 1e9
+echo "f200k_hz = $&f200k_hz"
 echo "vn_nv = $&vn_nv"
 echo "vout_nv = $&vout_nv"
+let vn_density_nv = inoise_spectrum * 1e9
+wrdata noise.txt vn_density_nv
 .endc
 .end

@@ -15,7 +15,7 @@ vip  ip0 0 {vicm+0.01}
 vin  in0 0 {vicm-0.01}
 
 .control
-optran 0 0 0 2n 20u 5u
+optran 0 0 0 2n 10u 5u
 op
 let vout_straight_v = v(outp) - v(outn)
 echo "vout_straight_v = $&vout_straight_v"

@@ -55,7 +55,7 @@ bivcm ivcm_v 0 v=(v(vcmr)-v(vcm))/1k
 .save v(ivcm_v) i(vavdd) i(vdvdd) i(vip)
 .tran 5n {4*tper}
 .control
-optran 0 0 0 2n 20u 5u
+optran 0 0 0 2n 10u 5u
 run
 * stop here, or batch mode runs the analysis a second time
 quit

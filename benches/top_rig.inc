@@ -38,7 +38,7 @@ xdut avdd dvdd 0 inp inn outp outn vcm clk pd ready apuchop
 xclp outp 0 cap_cmim w=36.5u l=36.5u
 xcln outn 0 cap_cmim w=36.5u l=36.5u
 
-* Decks take the operating point from 'optran 0 0 0 2n 20u 5u', a transient
+* Decks take the operating point from 'optran 0 0 0 2n 10u 5u', a transient
 * with the supplies ramped from zero, because the level-shifter and clock
 * latches defeat gmin and source stepping.
 .options method=gear maxord=2 reltol=5e-4

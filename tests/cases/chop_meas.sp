@@ -4,7 +4,7 @@ chop_meas case -- ideal outputs with known segment levels
 * ============================================================================
 * Run from the project root. Each output steps to its level at the start of
 * a segment and carries a 1 mV square ripple at the chopper period, so every
-* two-period average is exactly the level.
+* whole-period average is exactly the level.
 
 .param tseg=4u
 .param tper=1u
