@@ -53,14 +53,14 @@ check: build test layout-checks signoff
 # Longer sweeps, outside CI
 # ----------------------------------------------------------------------------
 # Each chop run pins vdd and duty, so that the supply-crossing and duty rows
-# do not add runs of their own.
+# do not add runs of their own. The core's schematic is run, for time.
 mismatch-corners: build
 	@mkdir -p runs
 	@for point in ss_cold:3.0 ff_hot:3.6; do \
 	    corner=$${point%:*}; supply=$${point#*:}; \
 	    echo "== chop, $$corner at $$supply V, 10 samples"; \
 	    signoff sim signoff/apuchop.toml chop --corner $$corner --samples 10 \
-	        --at vdd=$$supply --at duty=0.5 -j 3 \
+	        --at vdd=$$supply --at duty=0.5 --schematic -j 3 \
 	        --out build/signoff/mismatch-corners-$$corner-$$supply; \
 	done 2>&1 | tee runs/mismatch_corners.log
 
@@ -137,8 +137,30 @@ mismatch30: build
 	$(PYTHON) scripts/mismatch_summary.py build/signoff/mismatch30/spec/values.csv; \
 	} 2>&1 | tee runs/mismatch30.log
 
-plots: build
-	$(PYTHON) scripts/plots.py
+# ----------------------------------------------------------------------------
+# Model records
+# ----------------------------------------------------------------------------
+# model-params writes model/tt.args from the model bench at tt. The sweep and
+# burst records run the model on those parameters in Icarus.
+MODEL_CONFIG ?= signoff/apuchop.toml
+
+.PHONY: model-params model-sweep model-burst
+model-params: build
+	signoff sim $(MODEL_CONFIG) model --corner tt -j 2 --out build/signoff/model-params
+	$(PYTHON) scripts/model/params.py build/signoff/model-params/spec/model/tt/command.log \
+	    --run "signoff sim $(MODEL_CONFIG) model --corner tt" --out model/tt.args
+
+model-sweep:
+	$(PYTHON) scripts/model/records.py sweep model/tt.args --log runs/model_sweep.log
+
+model-burst:
+	$(PYTHON) scripts/model/records.py burst model/tt.args --log runs/model_burst.log
+
+# Datasheet tables and plots from a sign-off run folder
+plots: SIGNOFF_RUN ?= build/signoff/apuchop
+plots:
+	$(PYTHON) scripts/datasheet.py --run $(SIGNOFF_RUN)
+	$(PYTHON) scripts/plots.py $(SIGNOFF_RUN)
 
 clean:
 	rm -rf build

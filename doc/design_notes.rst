@@ -151,6 +151,24 @@ The chop bench's figure, the worst of its three segments, reads 4.8 mV over
 the 10 samples of CI at both common modes, because the full-scale segments
 add their own spread, so the goal of 4 mV is not met yet.
 
+Two more attempts were simulated on the schematic with the static bench
+(choppers held straight and crossed, output common mode of the two states
+averaged, 10 samples at tt, vicm 0.6 V, ``sweeps/static.toml``), against
+3.42 mV for the landed sizes. Doubling every CMFB device in width and current
+read 3.71 mV. It changed nothing because the gain from the output common mode
+to cmc is the pair transconductance over that of the cmc diode, which
+doubling both leaves as it was. The output error is about the fractional
+current error at the loads times half the pair overdrive (0.1 V), so 3.5 mV
+means a 3.5 % error, which the reference and the sinks, carrying three times
+the load current, easily make. Drawing the local reference four times larger
+(xrefp 128u/8u, xrefn 128u/16u, same W/L) read 2.73 mV, but the nominal output
+common mode fell to 0.813 V, below the 0.82 V limit, because the longer units
+no longer match the tail and sink units, and xrefn alone would need a row of
+550 um in a core that is 215 um wide. Neither was kept. The best figure stays
+4.8 mV from the chop bench, and the next step is a first stage whose loads
+carry a larger share of the sink current, or a CMFB pair with more
+transconductance per unit of current at the same linear range.
+
 2. Bias
 =======
 
@@ -248,6 +266,24 @@ the command never reads the netlist it is given ($SIGNOFF_NETLIST). The checks
 compare the schematic with the GDS and have no use for that netlist, so they
 run as ``make layout-checks`` inside ``make check``, and the planted
 finger-count fault is a [[fault]] whose command is that target.
+
+3.9 Sign-off run of 86 minutes
+------------------------------
+
+With the core extracted, the whole sign-off run took 86 minutes on 8 cores
+(470 CPU-minutes), of which 40 chop runs took two thirds. Every deck spent
+20 us on its transient operating point, and the loop bench repeated it before
+each of its four AC sweeps, so the loop bench simulated 80 us of transient for
+an AC result. A chop run at tt saved as a waveform showed every one-period
+average settled to within 3 nV of output 2.5 us after the clock starts or the
+input steps. The chop segments were cut from 20 to 7.5 us, each averaged over
+its last whole period, which starts 2.5 us after the step. The drift runs
+went from 30 to 17.5 us, the chain and rewake runs were shortened by 10 and
+15 us (their wake ends at 18 and 24 us into the run), and every
+operating-point transient went from 20 to 10 us. Two mismatch samples at tt on
+the schematic read the same gain and output common mode as the longer deck,
+and offsets within 0.005 uV of it, and the loop bench at tt read the same
+phase margins within 0.01 degree.
 
 4. Sequencer
 ============

@@ -234,9 +234,10 @@ core extracted from its layout and every other block on its schematic.
      - Row ``vocm_chop_mismatch`` (10 samples at tt, both common modes,
        worst of the three segments): sigma 4.8 mV, against the 4 mV goal,
        missed. The same samples' static operating points at zero input read
-       3.5 mV, so the full-scale segments add the rest. One attempt is
-       recorded (design notes 1.9), and the miss is listed in
-       signoff/pending. ``make mismatch30`` was not completed (section 4).
+       3.5 mV, so the full-scale segments add the rest. ``make mismatch30``
+       (30 samples, core schematic) reads 4.18 and 4.23 mV. Three attempts
+       are recorded (design notes 1.9), and the miss is listed in
+       signoff/pending with its best figure.
    * - C7
      - benches/seq.sp was run by no configuration.
      - minor
@@ -259,12 +260,12 @@ listed as they came.
    * - ``make static-cascode``, DR4
      - Averaged static offset of the two chopper states, 10 samples at tt on the schematic. With every device mismatched: sigma 5.2 uV at vicm 0.6 V and 3.3 uV at 1.1 V, -9.0 to 6.5 uV over both, which holds the resistors' ratio error and the other terms that chopping does not remove. With only xfca, xfcb, xpca and xpcb mismatched: sigma 1.6 uV, -1.6 to 3.6 uV. Sensitivity: 1.1 uV (vicm 0.6 V) and 0.9 uV (1.1 V) of averaged offset per mV on one folding cascode's gate, 3.0 uV per mV on one pMOS cascode's gate; the plan's estimate with plain sinks was 8.6 uV per mV. The scratch row of that configuration (three sigma within 10 uV) misses with every device mismatched (17.1 uV) and holds with the cascodes alone (5.0 uV).
    * - ``make crossings``
-     - With the passives at the corner opposite to the transistors (ss, -40 C, 3.0 and 3.6 V with best-case rppd and cmim; ff, 125 C, 3.0 and 3.6 V with worst-case), core extracted: the bias starts in 0.17 and 0.19 us with at most 0.0008 % in its start-up branch; the clkgen phases are equal within 0.13 ns, with 0.34 to 0.37 ns of CH2 overlap at least 4.6 ns inside the CH1 gap and no missing edge; the loop keeps 74.0 to 76.8 degrees (differential) and 55.5 to 59.3 degrees (common mode) with 98.9 to 111.7 dB of loop gain at 0.01 Hz; the sequencer draws 0.016 and 0.42 uA asleep with E0 at 7.49 us and no step error; the chop bench at vicm 1.1 V reads a gain of 19.955 to 19.964, an offset within 0.03 uV and an output common mode of 0.848 to 0.852 V. Every row held. These runs were made with the target's commands into build/signoff/crossings-*, but ``runs/crossings.log`` was not rewritten and still holds the first cut's supply-crossing runs. The supply crossings were checked on the repaired design by the scratch operating points of C1 and the rows of C2 only.
+     - With the passives at the corner opposite to the transistors (ss, -40 C, 3.0 and 3.6 V with best-case rppd and cmim; ff, 125 C, 3.0 and 3.6 V with worst-case), core extracted: the bias starts in 0.17 and 0.19 us with at most 0.0008 % in its start-up branch; the clkgen phases are equal within 0.13 ns, with 0.34 to 0.37 ns of CH2 overlap at least 4.6 ns inside the CH1 gap and no missing edge; the loop keeps 74.0 to 76.8 degrees (differential) and 55.5 to 59.3 degrees (common mode) with 98.9 to 111.7 dB of loop gain at 0.01 Hz; the sequencer draws 0.016 and 0.42 uA asleep with E0 at 7.49 us and no step error; the chop bench at vicm 1.1 V reads a gain of 19.955 to 19.964, an offset within 0.03 uV and an output common mode of 0.848 to 0.852 V. At the supply crossings, core extracted: at ss, -40 C, 3.6 V the bias starts in 0.24 us, the clkgen phases are equal within 0.05 ns and the loop keeps 76.6 to 76.9 degrees (differential) and 61.7 to 62.0 degrees (common mode) with 114.6 to 115.0 dB at 0.01 Hz; at ff, 125 C, 3.0 V the bias starts in 0.08 us, the phases are equal within 0.20 ns and the loop keeps 74.0 to 74.2 and 51.7 to 51.9 degrees with 87.7 to 88.9 dB. Every row held (``runs/crossings.log``, run on the repaired design with the 12.5 us chop segments).
    * - ``make slow-ramp``
      - With avdd ramped over 1 ms the bias current stays within 2 % of its value 40 us after the ramp from before avdd reaches 90 %, at tt, ss_cold and ff_hot, and the start-up branch carries at most 0.00045 % of the bias current (``runs/startup_slow_ramp.log``).
    * - ``make mismatch30``
-     - Not completed. The first run used a 10 ns step bound in the chop deck, under which sample 5 stopped on 'timestep too small' at both common modes, so the summary script refused the run. The step bound went back to 2 ns, and the rerun did not finish within the time of this work. It is listed in signoff/pending.
+     - 30 samples at tt, both common modes, core schematic, with the chop bench of 12.5 us segments (``runs/mismatch30.log``). Offset: mean -0.36 uV, sigma 5.14 uV, worst 10.36 uV at vicm 0.6 V; mean 0.38 uV, sigma 2.80 uV, worst 6.35 uV at 1.1 V; three sigma about the mean 15.8 and 8.8 uV against the 50 uV limit. Gain: mean 19.962, sigma 0.0045, worst 19.953. Output common mode (worst segment): mean 0.8477 and 0.8492 V, sigma 4.18 and 4.23 mV, worst 0.8379 V. An earlier attempt with a 10 ns step bound lost sample 5 to 'timestep too small', and the deck keeps 2 ns.
    * - ``make mismatch-crossings``
      - See C2 above.
    * - ``make mismatch-corners``
-     - Not run on the repaired design, for time. ``runs/mismatch_corners.log`` is the first cut's run. The supply crossings of the same corners are in ``make mismatch-crossings`` above, and the 10-sample rows of CI cover tt.
+     - 10 samples at ss_cold (3.0 V) and ff_hot (3.6 V), both common modes, core schematic, 12.5 us chop segments (``runs/mismatch_corners.log``). ff_hot: offset -13.3 to 12.4 uV (sigma 7.7 uV at vicm 0.6 V, 3.6 uV at 1.1 V), gain 19.949 to 19.967, output common mode 0.838 to 0.854 V (sigma 4.3 mV). ss_cold at vicm 1.1 V: offset -3.0 to 6.4 uV, gain 19.956 to 19.974, output common mode 0.847 to 0.858 V (sigma 3.7 mV). Missed: sample 3 at ss_cold, vicm 0.6 V stopped on 'timestep too small' at node c2 of the clock generator 12.8 ns after a clk edge, so that common mode has 9 samples and no summary line. The cause was not traced in this work. The CI rows do not run samples at ss_cold.
