@@ -164,9 +164,10 @@ the load current, easily make. Drawing the local reference four times larger
 (xrefp 128u/8u, xrefn 128u/16u, same W/L) read 2.73 mV, but the nominal output
 common mode fell to 0.813 V, below the 0.82 V limit, because the longer units
 no longer match the tail and sink units, and xrefn alone would need a row of
-550 um in a core that is 215 um wide. Neither was kept. The best figure stays
-4.8 mV from the chop bench, and the next step is a first stage whose loads
-carry a larger share of the sink current, or a CMFB pair with more
+550 um in a core that is 215 um wide. Neither was kept. The landed design
+reads 4.9 mV in the chop bench with its 7.5 us segments (CI run of this
+revision, 10 samples, extracted core). The next step is a first stage whose
+loads carry a larger share of the sink current, or a CMFB pair with more
 transconductance per unit of current at the same linear range.
 
 2. Bias
@@ -283,7 +284,8 @@ went from 30 to 17.5 us, the chain and rewake runs were shortened by 10 and
 operating-point transient went from 20 to 10 us. Two mismatch samples at tt on
 the schematic read the same gain and output common mode as the longer deck,
 and offsets within 0.005 uV of it, and the loop bench at tt read the same
-phase margins within 0.01 degree.
+phase margins within 0.01 degree. The whole CI on a clean clone then took
+36 minutes on 8 cores, 26 of them for the rows and 8 for the planted faults.
 
 4. Sequencer
 ============

@@ -232,7 +232,8 @@ core extracted from its layout and every other block on its schematic.
        sinks, the tail and every vbp consumer on long units, the CMFB diode
        and mirror at 72 um2.
      - Row ``vocm_chop_mismatch`` (10 samples at tt, both common modes,
-       worst of the three segments): sigma 4.8 mV, against the 4 mV goal,
+       worst of the three segments): sigma 4.8 mV, and 4.9 mV with the
+       7.5 us segments of the shorter deck, against the 4 mV goal,
        missed. The same samples' static operating points at zero input read
        3.5 mV, so the full-scale segments add the rest. ``make mismatch30``
        (30 samples, core schematic) reads 4.18 and 4.23 mV. Three attempts

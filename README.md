@@ -92,7 +92,7 @@ the model's settled output with the transistors'.
 | vocm | at least 0.82, at most 0.88 | V | 0.8492 | 0.852 | 0.8465 | met on the schematic |
 | wake | at most 20 | us | 15.2 | 15.16 | 15.16 | met on the schematic |
 | iactive | at most 0.7 | mA | 0.6188 | n/a | n/a | met on the schematic |
-| offset | at least -50, at most 50 | uV | -0.01583 to -0.01002 | 0.001022 to 0.01022 | -0.05543 to -0.04911 | met on the schematic |
+| offset | at least -50, at most 50 | uV | -0.01604 to -0.01002 | 0.001129 to 0.009417 | -0.05583 to -0.0492 | met on the schematic |
 | offset_mismatch | at least -50, at most 50 | uV | -9.703 to 12.41 | n/a | n/a | met on the schematic |
 | gain | at least 19.8, at most 20.2 |  | 19.96 | 19.96 | 19.96 | met on the schematic |
 | gain_mismatch | at least 19.8, at most 20.2 |  | 19.95 to 19.97 | n/a | n/a | met on the schematic |
@@ -101,7 +101,7 @@ the model's settled output with the transistors'.
 | startup | at most 5 | us | 0.1984 | 0.2539 | 0 | met on the schematic |
 | noise | at most 40 | nV/rtHz | 24.68 to 29.34 | n/a | n/a | met on the schematic |
 | ipd | at most 2 | uA | n/a | n/a | 0.4792 | met on the schematic |
-| model | at least -0.5, at most 0.5 | % | n/a | n/a | n/a | not measured |
+| model | at least -0.5, at most 0.5 | % | 0.0003125 | -0.0001682 | 0.0004599 | met on the schematic |
 | logic_bench | at most 0 |  | 0 | n/a | n/a | met |
 | logic_reset | at most 0 |  | 0 | n/a | n/a | met |
 | flow_route | at most 0 |  | 0 | n/a | n/a | met |
@@ -114,12 +114,12 @@ the model's settled output with the transistors'.
 | ch2_in_gap | at least 0 | ns | 4.883 | 4.577 | 5.755 | met on the schematic |
 | phase_edges | at most 0 |  | 0 | 0 | 0 | met on the schematic |
 | startup_branch | at most 1 | % | 5.405e-07 | 1.648e-10 | 0.0004526 | met on the schematic |
-| ivcm_reset | at most 10 | uA | 3.085 | 2.756 | 3.774 | met on the schematic |
-| rewake | at most 20 | us | 10.7 to 11.68 | 10.66 to 11.63 | 10.66 to 11.64 | met on the schematic |
+| ivcm_reset | at most 10 | uA | 3.085 | 2.755 | 3.774 | met on the schematic |
+| rewake | at most 20 | us | 10.7 to 11.68 | 10.66 to 11.64 | 10.66 to 11.64 | met on the schematic |
 | vocm_chop | at least 0.82, at most 0.88 | V | 0.8477 to 0.8492 | 0.8504 to 0.852 | 0.8446 to 0.8465 | met on the schematic |
 | vocm_chop_mismatch | at least 0.82, at most 0.88 | V | 0.8382 to 0.8548 | n/a | n/a | met on the schematic |
-| ivcm_sleep | at least -0.1, at most 0.1 | uA | n/a | n/a | -0.0004025 | met on the schematic |
-| iin_sleep | at least -0.1, at most 0.1 | uA | n/a | n/a | -0.0009099 | met on the schematic |
+| ivcm_sleep | at least -0.1, at most 0.1 | uA | n/a | n/a | -0.0004968 | met on the schematic |
+| iin_sleep | at least -0.1, at most 0.1 | uA | n/a | n/a | -0.0009719 | met on the schematic |
 | loop_gain_dc | at least 80 | dB | 109.1 to 109.7 | 114.3 to 115.1 | 90.94 to 90.96 | met on the schematic |
 | polarity_straight | at least 0.39, at most 0.41 | V | 0.3992 | n/a | n/a | met on the schematic |
 | polarity_crossed | at least 0.39, at most 0.41 | V | 0.3992 | n/a | n/a | met on the schematic |
@@ -129,6 +129,11 @@ the model's settled output with the transistors'.
 | seq_sleep | at most 0.5 | uA | 0.02049 | 0.01588 | 0.4189 | met on the schematic |
 | seq_e0 | at least 7.4, at most 7.6 | us | 7.49 | 7.49 | 7.49 | met on the schematic |
 | seq_steps | at most 0 |  | 0 | 0 | 0 | met on the schematic |
+| model_gain | at least 19.8, at most 20.2 |  | 19.96 | 19.96 | 19.96 | met on the schematic |
+| model_offset | at least -50, at most 50 | uV | -0.01002 | 0.01024 | -0.04897 | met on the schematic |
+| model_ipd | at most 2 | uA | 0.02171 | 0.01499 | 0.4792 | met on the schematic |
+| model_wake | at most 20 | us | 15.24 | 15.3 | 15.19 | met on the schematic |
+| model_bandwidth | at least 0.113 | MHz | 1.177 | 1.004 | 1.438 | met on the schematic |
 
 <!-- end of results -->
 
