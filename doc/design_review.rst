@@ -269,4 +269,4 @@ listed as they came.
    * - ``make mismatch-crossings``
      - See C2 above.
    * - ``make mismatch-corners``
-     - 10 samples at ss_cold (3.0 V) and ff_hot (3.6 V), both common modes, core schematic, 12.5 us chop segments (``runs/mismatch_corners.log``). ff_hot: offset -13.3 to 12.4 uV (sigma 7.7 uV at vicm 0.6 V, 3.6 uV at 1.1 V), gain 19.949 to 19.967, output common mode 0.838 to 0.854 V (sigma 4.3 mV). ss_cold at vicm 1.1 V: offset -3.0 to 6.4 uV, gain 19.956 to 19.974, output common mode 0.847 to 0.858 V (sigma 3.7 mV). Missed: sample 3 at ss_cold, vicm 0.6 V stopped on 'timestep too small' at node c2 of the clock generator 12.8 ns after a clk edge, so that common mode has 9 samples and no summary line. The cause was not traced in this work. The CI rows do not run samples at ss_cold.
+     - 10 samples at ss_cold (3.0 V) and ff_hot (3.6 V), both common modes, core schematic, 12.5 us chop segments (``runs/mismatch_corners.log``). ff_hot: offset -13.3 to 12.4 uV (sigma 7.7 uV at vicm 0.6 V, 3.6 uV at 1.1 V), gain 19.949 to 19.967, output common mode 0.838 to 0.854 V (sigma 4.3 mV). ss_cold at vicm 1.1 V: offset -3.0 to 6.4 uV, gain 19.956 to 19.974, output common mode 0.847 to 0.858 V (sigma 3.7 mV). Missed: sample 3 at ss_cold, vicm 0.6 V stopped on 'timestep too small' at node c2 of the clock generator 12.8 ns after a clk edge, so that common mode has 9 samples and no summary line. Samples 1 to 3 at that point, run again with the 7.5 us chop segments of the shorter deck (``signoff sim signoff/apuchop.toml chop --corner ss_cold --samples 3 --at vdd=3.0 --at vicm=0.6 --at duty=0.5 --schematic``), completed, with sample 3 at -8.79 uV, a gain of 19.960 and 0.851 V, so the stop depends on the run's step history. Its cause was not traced in this work. The CI rows do not run samples at ss_cold.
