@@ -1034,7 +1034,7 @@ where a bench exists, and no release is cut while one stands.
    * - ``vocm_sigma_goal``
      - output common-mode sigma 4.9 mV (10 samples at tt, both common modes, worst segment, extracted core; 4.2 mV over 30 samples on the core schematic) against the 4 mV goal of the first-cut review; three attempts recorded in doc/design_notes.rst 1.9, best figure 4.9 mV (landed design)
    * - ``mismatch_corners_timestep``
-     - make mismatch-corners (outside CI, core schematic): sample 3 at ss_cold, 3.0 V, vicm 0.6 V stopped on 'timestep too small' at the clock generator's c2 node, 12.8 ns after a clk edge; cause not traced, the other 39 sample runs passed
+     - make mismatch-corners (outside CI, core schematic, 12.5 us chop segments): sample 3 at ss_cold, 3.0 V, vicm 0.6 V stopped on 'timestep too small' at the clock generator's c2 node, 12.8 ns after a clk edge; the same sample completed with the 7.5 us segments (-8.79 uV), cause of the stop not traced
 
 .. end datasheet-pending
 
