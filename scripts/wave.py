@@ -18,8 +18,9 @@ class WaveError(Exception):
 # Reading
 # ----------------------------------------------------------------------------
 
-def read_columns(path, names):
-    """Read an ngspice wrdata file into {name: (time, values)}.
+def read_columns(path, names, header=False):
+    """Read an ngspice wrdata file into {name: (time, values)}, after one
+    header line where header is set.
 
     wrdata writes one time column before each vector, so a file of n vectors
     has 2n numbers on each line.
@@ -31,9 +32,12 @@ def read_columns(path, names):
         raise WaveError(f"cannot read {path}: {error}")
     if not lines:
         raise WaveError(f"{path} is empty")
+    first = 1
+    if header:
+        lines, first = lines[1:], 2
     width = 2 * len(names)
     time, columns = [], [[] for _ in names]
-    for number, fields in enumerate(lines, 1):
+    for number, fields in enumerate(lines, first):
         if len(fields) != width:
             raise WaveError(f"{path}:{number}: {len(fields)} fields, expected {width}")
         try:
@@ -129,7 +133,10 @@ def wake_time(time, values, release, period, final, tolerance, step=None):
     last_outside = None
     for index in range(count + 1):
         end = first + index * step
-        mean = (value_at(time, integral, end) - value_at(time, integral, end - period)) / period
+
+        # time[0] + period - period can round below time[0]
+        begin = max(end - period, time[0])
+        mean = (value_at(time, integral, end) - value_at(time, integral, begin)) / period
         if abs(mean - final) > band:
             last_outside = end
     if last_outside is None:

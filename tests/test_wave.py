@@ -78,6 +78,15 @@ def test_wake_of_a_step_is_delay_plus_one_period():
     assert wake == pytest.approx(14.5e-6, abs=0.05e-6)
 
 
+def test_wake_of_a_waveform_that_starts_late():
+    # Samples from 5 ns on, as the model writes them: the first trailing
+    # period starts at time[0] + PERIOD - PERIOD, which rounds below time[0]
+    time, values = step_response(10e-6, 45e-6)
+    time = [instant + 5e-9 for instant in time]
+    wake = wave.wake_time(time, values, 2e-6, PERIOD, 0.4, 0.005)
+    assert wake == pytest.approx(14.5e-6, abs=0.05e-6)
+
+
 def test_wake_tracks_a_later_step():
     early = wave.wake_time(*step_response(6e-6, 45e-6), 2e-6, PERIOD, 0.4, 0.005)
     late = wave.wake_time(*step_response(12e-6, 45e-6), 2e-6, PERIOD, 0.4, 0.005)

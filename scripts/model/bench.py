@@ -184,15 +184,15 @@ def icarus(root, directory, top, sources, arguments):
     return output
 
 
-def read_wake(path):
-    """Columns of the wake testbench: time, output, current, ready, pd."""
+def read_rows(path, width):
+    """Columns of a testbench's table of width numbers a line."""
     rows = []
     try:
         with open(path) as handle:
             for number, line in enumerate(handle, 1):
                 fields = line.split()
-                if len(fields) != 5:
-                    raise BenchError(f"{path}:{number}: {len(fields)} fields, expected 5")
+                if len(fields) != width:
+                    raise BenchError(f"{path}:{number}: {len(fields)} fields, expected {width}")
                 rows.append([float(field) for field in fields])
     except (OSError, ValueError) as error:
         raise BenchError(f"{path}: {error}")
@@ -211,7 +211,7 @@ def model_figures(root, directory, values):
     log = icarus(root, directory, "model_wake_tb", sources, arguments)
     derived = measure.parse_figures(log, ["bandwidth_mhz"], prefix="apuchop_model: ")
 
-    time, vout, current, _, _ = read_wake(os.path.join(directory, "model_wake.txt"))
+    time, vout, current, _, _ = read_rows(os.path.join(directory, "model_wake.txt"), 5)
     plus = measure.settled(*measure.cut(time, vout, ZERO_AT), PERIOD)
     zero = measure.settled(*measure.cut(time, vout, MINUS_AT), PERIOD)
     minus = measure.settled(time, vout, PERIOD)

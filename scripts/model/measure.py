@@ -58,31 +58,10 @@ def read_two_columns(path, header=False):
     """Time and value from a file of two numbers a line, after an optional
     header line."""
     try:
-        with open(path) as handle:
-            lines = [line.split() for line in handle if line.strip()]
-    except OSError as error:
-        raise MeasureError(f"cannot read {path}: {error}")
-    if header:
-        if not lines:
-            raise MeasureError(f"{path} is empty")
-        lines = lines[1:]
-    time, values = [], []
-    for number, fields in enumerate(lines, 2 if header else 1):
-        if len(fields) != 2:
-            raise MeasureError(f"{path}:{number}: {len(fields)} fields, expected 2")
-        try:
-            pair = [float(field) for field in fields]
-        except ValueError:
-            raise MeasureError(f"{path}:{number}: not a number")
-        if any(math.isnan(value) or math.isinf(value) for value in pair):
-            raise MeasureError(f"{path}:{number}: not a finite number")
-        if time and pair[0] < time[-1]:
-            raise MeasureError(f"{path}:{number}: time runs backwards")
-        time.append(pair[0])
-        values.append(pair[1])
-    if len(time) < 2:
-        raise MeasureError(f"{path}: fewer than two time points")
-    return time, values
+        time, columns = wave.read_columns(path, ["value"], header)
+    except WaveError as error:
+        raise MeasureError(str(error))
+    return time, columns["value"]
 
 
 def write_two_columns(path, time, values, header):
@@ -118,13 +97,8 @@ def wake(time, values, release, period, tolerance=0.005):
     """Release to the output within tolerance of its settled value, by the
     trailing one-period average."""
     final = settled(time, values, period)
-
-    # The first whole trailing period may end exactly one period after the
-    # first sample, and rounding then puts its start before the waveform. The
-    # search starts a hair later, and the result is taken back to release.
-    start = max(release, time[0] + period * (1 + 1e-9))
     try:
-        return wave.wake_time(time, values, start, period, final, tolerance) + start - release
+        return wave.wake_time(time, values, release, period, final, tolerance)
     except WaveError as error:
         raise MeasureError(str(error))
 

@@ -4,11 +4,43 @@
 # ============================================================================
 import argparse
 import os
+import re
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import bench    # noqa: E402
 import measure  # noqa: E402
+
+
+class ParamsError(Exception):
+    pass
+
+
+def parse_arguments(text):
+    """Comment lines and {name: field} of a parameter set, one '+name=value' a
+    line, each value a number and each name once."""
+    comments, fields = [], {}
+    for number, line in enumerate(text.splitlines(), 1):
+        line = line.strip()
+        if not line:
+            continue
+        if line.startswith("#"):
+            comments.append(line)
+            continue
+        match = re.fullmatch(r"\+([A-Za-z_]\w*)=(\S+)", line)
+        if not match:
+            raise ParamsError(f"parameter line {number} is not '+name=value': {line}")
+        name, field = match.groups()
+        try:
+            float(field)
+        except ValueError:
+            raise ParamsError(f"parameter {name} is not a number: {field}") from None
+        if name in fields:
+            raise ParamsError(f"parameter {name} is given twice")
+        fields[name] = field
+    if not fields:
+        raise ParamsError("the parameter set is empty")
+    return comments, fields
 
 
 def arguments_text(log, run):

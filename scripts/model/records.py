@@ -4,12 +4,13 @@
 # ============================================================================
 import argparse
 import os
-import subprocess
 import sys
 import tempfile
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import bench    # noqa: E402
 import measure  # noqa: E402
+import params   # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 SOURCES = ["model/apuchop_model.sv", "rtl/apuchop_seq.sv"]
@@ -32,55 +33,30 @@ class RecordError(Exception):
 # ----------------------------------------------------------------------------
 
 def read_arguments(path):
-    """Plusargs of an arguments file, with its comment lines."""
+    """Comment lines and values of a parameter file."""
     try:
         with open(path) as handle:
-            lines = [line.strip() for line in handle if line.strip()]
+            comments, fields = params.parse_arguments(handle.read())
     except OSError as error:
         raise RecordError(f"cannot read {path}: {error}")
-    comments = [line for line in lines if line.startswith("#")]
-    values = {}
-    for line in lines:
-        if line.startswith("#"):
-            continue
-        if not line.startswith("+") or "=" not in line:
-            raise RecordError(f"{path}: not a plusarg: {line}")
-        name, _, field = line[1:].partition("=")
-        try:
-            values[name] = float(field)
-        except ValueError:
-            raise RecordError(f"{path}: {name} is not a number: {field}")
-    return comments, values
+    except params.ParamsError as error:
+        raise RecordError(f"{path}: {error}")
+    return comments, {name: float(field) for name, field in fields.items()}
 
 
 def simulate(top, arguments, work):
-    image = os.path.join(work, top + ".vvp")
-    sources = [os.path.join(ROOT, source) for source in SOURCES + [f"benches/model/{top}.sv"]]
-    build = subprocess.run(["iverilog", "-g2012", "-s", top, "-o", image] + sources,
-                           capture_output=True, text=True)
-    if build.returncode != 0:
-        raise RecordError(f"iverilog {top}: {build.stdout}{build.stderr}")
-    run = subprocess.run(["vvp", "-n", image] + arguments, cwd=work, capture_output=True, text=True)
-    output = run.stdout + run.stderr
-    if run.returncode != 0 or f"{top}: done" not in output:
-        raise RecordError(f"vvp {top} did not finish: {output[-2000:]}")
-    return output
+    sources = SOURCES + [f"benches/model/{top}.sv"]
+    try:
+        return bench.icarus(ROOT, work, top, sources, arguments)
+    except bench.BenchError as error:
+        raise RecordError(str(error))
 
 
 def read_rows(path, width):
-    rows = []
     try:
-        with open(path) as handle:
-            for number, line in enumerate(handle, 1):
-                fields = line.split()
-                if len(fields) != width:
-                    raise RecordError(f"{path}:{number}: {len(fields)} fields, expected {width}")
-                rows.append([float(field) for field in fields])
-    except (OSError, ValueError) as error:
-        raise RecordError(f"{path}: {error}")
-    if len(rows) < 2:
-        raise RecordError(f"{path}: fewer than two samples")
-    return [list(column) for column in zip(*rows)]
+        return bench.read_rows(path, width)
+    except bench.BenchError as error:
+        raise RecordError(str(error))
 
 
 # ----------------------------------------------------------------------------

@@ -17,6 +17,9 @@ MODEL = "model/apuchop_model.sv"
 WAKE = "tb/apuchop_wake_tb.sv"
 ARGS = "model/tt.args"
 
+sys.path.insert(0, os.path.join(ROOT, "scripts", "model"))
+import params  # noqa: E402
+
 
 class LogicError(Exception):
     pass
@@ -42,26 +45,11 @@ def read_checks(log):
 
 def read_args(text):
     """Return the '+name=value' lines of a parameter set, comments and blank lines left out."""
-    args, names = [], set()
-    for number, line in enumerate(text.splitlines(), 1):
-        line = line.strip()
-        if not line or line.startswith("#"):
-            continue
-        match = re.fullmatch(r"\+([A-Za-z_]\w*)=(\S+)", line)
-        if not match:
-            raise LogicError(f"parameter line {number} is not '+name=value': {line}")
-        name, value = match.groups()
-        try:
-            float(value)
-        except ValueError:
-            raise LogicError(f"parameter {name} is not a number: {value}") from None
-        if name in names:
-            raise LogicError(f"parameter {name} is given twice")
-        names.add(name)
-        args.append(line)
-    if not args:
-        raise LogicError("the parameter set is empty")
-    return args
+    try:
+        _, fields = params.parse_arguments(text)
+    except params.ParamsError as error:
+        raise LogicError(str(error)) from None
+    return [f"+{name}={field}" for name, field in fields.items()]
 
 
 def run(command):
