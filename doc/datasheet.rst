@@ -158,8 +158,9 @@ clk and pd from a kit buffer cell on dvdd.
      - pF
 
 The clk duty limit comes from the offset budget. A duty error d leaves about
-2d times the unchopped offset (1.5 mV sigma) as a residual, so at 0.15 % the
-two phases stay equal within 15 ns and the term adds about 4.5 uV of sigma.
+2d times the unchopped offset as a residual. That offset has a sigma of
+1.0 mV (``make static-cascode``, 10 samples at tt, schematic), so at 0.15 %
+the two phases stay equal within 15 ns and the term adds about 3 uV of sigma.
 
 Every figure is judged at the three corners below.
 

@@ -287,6 +287,21 @@ and offsets within 0.005 uV of it, and the loop bench at tt read the same
 phase margins within 0.01 degree. The whole CI on a clean clone then took
 36 minutes on 8 cores, 26 of them for the rows and 8 for the planted faults.
 
+The loop bench was first tried with plain Newton iteration for the operating
+points of its second to fourth AC sweeps, started from the first. Newton
+settled on a different state of the latches, and the loop read -112 dB, so
+every sweep keeps its own transient operating point of 10 us.
+
+3.10 Time-step stop in a ss_cold mismatch sample
+------------------------------------------------
+
+``make mismatch-corners``, run with the 12.5 us chop segments on the core's
+schematic, lost sample 3 at ss_cold, 3.0 V and vicm 0.6 V to 'timestep too
+small' at the clock generator's c2 node, 12.8 ns after a clk edge. The same
+sample completed with the 7.5 us segments (-8.79 uV), so the stop follows the
+run's step history and not a circuit state. Its cause was not traced, and it
+stays listed in signoff/pending.
+
 4. Sequencer
 ============
 
@@ -322,3 +337,12 @@ a cell marked 'no corner' (the sign-off run records the logic and flow
 figures at tt, and the table shows them there), and has tests with a known
 run and with garbled ones.
 
+5.2 Wake time of a waveform that starts after zero
+--------------------------------------------------
+
+The model writes its first sample at 5 ns. The first trailing period of the
+wake search then began at time[0] + T - T, which rounds below time[0], and
+the search stopped on a point outside the waveform. The model bench first
+worked round it by starting the search a little later. The window start is
+now held at time[0] in the shared wake search itself, with a test on a
+waveform that starts at 5 ns, and the model bench calls it directly.

@@ -214,7 +214,8 @@ core extracted from its layout and every other block on its schematic.
      - The residual is about twice the duty error times the unchopped offset.
        The clk pin's duty limit is now 50 % within 0.15 %, which keeps the
        two phases equal within 15 ns, the plan's own figure, and adds about
-       4.5 uV of sigma. The phases still follow the input duty.
+       3 uV of sigma with the 1.0 mV unchopped offset of the repaired design
+       (``make static-cascode``). The phases still follow the input duty.
      - Own row ``offset_duty`` (10 samples, tt, vicm 0.6 V, duty 49.85 %):
        -10.1 to 15.9 uV over the 10 samples, against -9.7 to 12.4 uV at 50 % duty (row ``offset_mismatch``). A two-sample check on the schematic showed the residual changing sign with the duty error (-6.6 and -5.7 uV at 49.85 %, +4.9 and +4.3 uV at 50.15 %) and keeping its size at vicm 1.1 V.
    * - C5

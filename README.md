@@ -53,9 +53,10 @@ The macro has the following pins.
 
 The clk duty limit comes from the offset budget. The chopper phases follow
 the two halves of clk, so a duty error d leaves about 2d times the unchopped
-offset (1.5 mV sigma) as a residual. At 0.15 % the two phases stay equal
-within 15 ns and the term adds about 4.5 uV of sigma. Row offset_duty holds
-the offset with clk at 49.85 % on 10 mismatch samples.
+offset as a residual. The unchopped offset has a sigma of 1.0 mV (`make
+static-cascode`, 10 samples at tt, schematic), so at 0.15 % the two phases
+stay equal within 15 ns and the term adds about 3 uV of sigma. Row
+offset_duty holds the offset with clk at 49.85 % on 10 mismatch samples.
 
 vcm draws no current in power-down and while the loop runs (rows
 ivcm_sleep and iin_sleep below: leakage only). During the wake reset (from pd
