@@ -6,8 +6,8 @@
 * node l, CH2p, pMOS cascode source k, pMOS cascode, o1. Side a leads to o1p
 * in the straight state.
 
-.subckt apuchop_stage1 gp gn o1p o1n c1 c1b c2 c2b cmc vbp vbpc vbnc vbnf avdd
-+ vss
+.subckt apuchop_stage1 gp gn o1p o1n c1 c1b c2 c2b cmc vbp vbpc vbnc vbnf ia ib
++ avdd vss
 
 * ----------------------------------------------------------------------------
 * Tail and input pair
@@ -66,5 +66,19 @@ xc2p3  la  c2b  kb   avdd sg13_hv_pmos w=16u l=0.4u ng=4
 xc2p4  lb  c2b  ka   avdd sg13_hv_pmos w=16u l=0.4u ng=4
 xpca   o1p vbpc ka   avdd sg13_hv_pmos w=64u l=4u ng=16   $ PC density, 256 um2: not chopped
 xpcb   o1n vbpc kb   avdd sg13_hv_pmos w=64u l=4u ng=16
+
+* ----------------------------------------------------------------------------
+* Gm4, ripple-reduction correction
+* ----------------------------------------------------------------------------
+* The held correction (ia, ib) sits near vbp, too high for a pMOS pair into
+* xa and xb, so the nMOS pair pulls its differential current from la and lb,
+* which CH2p chops like the loads' own mismatch. Its common-mode pull is
+* returned at xa and xb, so both folding branches lose the same 5 uA and the
+* output common mode does not move.
+xg4a   la  ia   s4   vss  sg13_hv_nmos w=8u  l=4u ng=2    $ Gm4 near 35 uA/V, +/-3 uA per side within +/-0.2 V
+xg4b   lb  ib   s4   vss  sg13_hv_nmos w=8u  l=4u ng=2
+xg4t   s4  vbs  vss  vss  sg13_hv_nmos w=8u  l=8u ng=2    $ one local unit, 10 uA, tracks the sinks
+xg4pa  xa  vbp  avdd avdd sg13_hv_pmos w=4u  l=4u ng=1    $ half a long P unit, 5 uA back into each fold
+xg4pb  xb  vbp  avdd avdd sg13_hv_pmos w=4u  l=4u ng=1
 
 .ends apuchop_stage1
