@@ -1,0 +1,97 @@
+apuchop rrl -- per-period fraction of the ripple-reduction loop
+* ============================================================================
+* rrl.sp -- per-period fraction of the ripple-reduction loop
+* ============================================================================
+* The loop is opened at the sampling inputs, which see a square wave of
+* +ampl in ph1 and -ampl in ph2, as a raw offset of ampl/21 leaves at the
+* outputs. The amplifier runs with both choppers held straight, so each hold
+* update moves its output by -k ampl, and k follows from two outputs taken
+* just before successive updates. rst opens at the first ph2 start, as the
+* sequencer opens the output reset, so the loop is frozen until the second
+* ph1 and the first update (at 12.5 us) is read.
+.include spice/core.spice
+
+.param vicm=1.1
+.param ampl=0.02
+.param tper=5u
+
+* ----------------------------------------------------------------------------
+* Supplies, inputs, references
+* ----------------------------------------------------------------------------
+vavdd avdd 0 {vdd}
+vdvdd dvdd 0 {dvdd}
+vvcm  vcmr 0 0.85
+rvcm  vcmr vcm 1k
+vip   ip0 0 {vicm}
+vin   in0 0 {vicm}
+rsp   ip0 inp 20
+rsn   in0 inn 20
+
+* ----------------------------------------------------------------------------
+* Loop clocks: kit buffer, level shifters and clock generator
+* ----------------------------------------------------------------------------
+vclk   clkg   0 pulse(0 {dvdd} 2.5u 1n 1n {tper/2-1n} {tper})
+rclk   clkg   clks 1k
+cclk   clks   0 1p
+xbclk  clk_d  clks dvdd 0 sg13g2_buf_1
+xiclk  clk_db clk_d dvdd 0 sg13g2_inv_1
+xlclk  clk_d  clk_db clk_h clk_hb dvdd avdd 0 apuchop_lshift
+xben   en_d   dvdd dvdd 0 sg13g2_buf_1
+xien   en_db  en_d dvdd 0 sg13g2_inv_1
+xlen   en_d   en_db en_h en_hb dvdd avdd 0 apuchop_lshift
+xlbias en_d   en_db ben benb dvdd avdd 0 apuchop_lshift
+vrst   rstg   0 pwl(0 {dvdd} 5.01u {dvdd} 5.03u 0)
+rrst   rstg   rsts 1k
+crst   rsts   0 1p
+xbrst  rst_d  rsts dvdd 0 sg13g2_buf_1
+xirst  rst_db rst_d dvdd 0 sg13g2_inv_1
+xlrst  rst_d  rst_db rst rstb dvdd avdd 0 apuchop_lshift
+xclk   clk_h  en_h ph1 ph1b ph2 ph2b c1 c1b c2 c2b avdd 0 apuchop_clkgen
+xbias  ben    benb avdd 0 vbp vbpc vbn vbnc vbnf apuchop_bias
+
+* ----------------------------------------------------------------------------
+* Square wave at the sampling inputs, edges with the clock
+* ----------------------------------------------------------------------------
+vsqp  sqp0 0 pulse({0.85-ampl/2} {0.85+ampl/2} 2.5u 20n 20n {tper/2-20n} {tper})
+vsqn  sqn0 0 pulse({0.85+ampl/2} {0.85-ampl/2} 2.5u 20n 20n {tper/2-20n} {tper})
+rsqp  sqp0 sqp 100
+rsqn  sqn0 sqn 100
+
+xrrl  sqp sqn ia ib ph1 ph2 c1 c1b c2 c2b clk_hb rst rstb ben vbp vbpc vbn vbnc
++ avdd 0 apuchop_rrl
+
+* ----------------------------------------------------------------------------
+* Amplifier, choppers held straight, Gm4 on the hold
+* ----------------------------------------------------------------------------
+xrnet  inp inn sump sumn outp outn 0 apuchop_rnet
+xcore  avdd 0 sump sumn o1p o1n avdd 0 0 avdd avdd 0 0 avdd cmc
++ vbp vbpc vbnc vbnf ia ib apuchop_core
+xcmfb  outp outn vcm cmc vbp vbpc vbnc avdd 0 apuchop_cmfb
+xst2   o1p o1n outp outn vcm 0 avdd avdd vbn avdd 0 apuchop_stage2
+xclp   outp 0 cap_cmim w=36.5u l=36.5u
+xcln   outn 0 cap_cmim w=36.5u l=36.5u
+
+bdiff vdiff 0 v=v(outp)-v(outn)
+bhold vhold 0 v=v(ia)-v(ib)
+bcm   vhcm  0 v=(v(ia)+v(ib))/2
+
+* ----------------------------------------------------------------------------
+* Output before the first and second updates
+* ----------------------------------------------------------------------------
+.meas tran v_before find  v(vdiff) at=12.4u
+.meas tran v_after  find  v(vdiff) at=17.4u
+.meas tran h_before find  v(vhold) at=12.4u
+.meas tran h_after  find  v(vhold) at=17.4u
+.meas tran hold_cm_v find v(vhcm) at=17.4u
+.meas tran rrl_fraction param='-(v_after-v_before)/ampl'
+.meas tran hold_step_mv param='1e3*(h_after-h_before)'
+
+.options method=gear maxord=2 reltol=5e-4
+.save v(vdiff) v(vhold) v(vhcm)
+.tran 2n 17.5u
+.control
+optran 0 0 0 2n 10u 5u
+run
+quit
+.endc
+.end
