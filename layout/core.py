@@ -52,6 +52,11 @@ DEVICES = [
     ("xc2p4",  "xst1.xc2p4",  "p", 16, 0.4,   4, "lb",   "c2b",  "ka"),
     ("xpca",   "xst1.xpca",   "p", 64, 4,    16, "o1p",  "vbpc", "ka"),
     ("xpcb",   "xst1.xpcb",   "p", 64, 4,    16, "o1n",  "vbpc", "kb"),
+    ("xg4a",   "xst1.xg4a",   "n",  8, 4,     2, "la",   "ia",   "s4"),
+    ("xg4b",   "xst1.xg4b",   "n",  8, 4,     2, "lb",   "ib",   "s4"),
+    ("xg4t",   "xst1.xg4t",   "n",  8, 8,     2, "s4",   "vbs",  "vss"),
+    ("xg4pa",  "xst1.xg4pa",  "p",  4, 4,     1, "xa",   "vbp",  "avdd"),
+    ("xg4pb",  "xst1.xg4pb",  "p",  4, 4,     1, "xb",   "vbp",  "avdd"),
     ("dum1",   "dummy",       "p", 48, 2,     8, "avdd", "avdd", "avdd"),
     ("dum2",   "dummy",       "p", 48, 2,     8, "avdd", "avdd", "avdd"),
     ("dum3",   "dummy",       "p", 48, 2,     8, "avdd", "avdd", "avdd"),
@@ -64,17 +69,18 @@ DEVICES = [
 # Rows from the top, units from the left, symmetric about x = 0. "~xtail" is
 # a gap as wide as xtail, so each CH1 nMOS sits straight above its pMOS twin.
 # The sinks are too long to share a row and are stacked in the same
-# orientation with xrefn between them. Flipped units have their source strap
-# on top.
+# orientation with xrefn between them. Gm4's nMOS pair cannot share the
+# loads' well, so it sits with its tail at the centre of n1, the nMOS row
+# nearest the la and lb track. Flipped units have their source strap on top.
 ROWS = [
     ("n0", ["xn1", "xn3", "~xtail", "xn4", "xn2"]),
     ("p1", ["xp1", "xp3", "xtail", "xp4", "xp2"]),
     ("p2", ["dum1", "xina1", "xinb1", "dum2"]),
     ("p3", ["dum3", "xinb2", "xina2", "dum4"]),
-    ("p4", ["xrefp"]),
+    ("p4", ["xg4pa", "xrefp", "xg4pb"]),
     ("p5", ["xlda", "xrefpc", "xldb"]),
     ("p6", ["xpca", "xc2p1", "xc2p3", "xc2p4", "xc2p2", "xpcb"]),
-    ("n1", ["xfca", "xc2n1", "xc2n3", "xc2n4", "xc2n2", "xfcb"]),
+    ("n1", ["xfca", "xc2n1", "xc2n3", "xg4a", "xg4t", "xg4b", "xc2n4", "xc2n2", "xfcb"]),
     ("n2", ["xscsa", "xrefc", "xscsb"]),
     ("n3", ["xsnka"]),
     ("n4", ["xrefn"]),
@@ -87,10 +93,10 @@ MIRROR = {
     "xn1": "xn2", "xn3": "xn4", "xp1": "xp2", "xp3": "xp4",
     "xina1": "xinb1", "xinb2": "xina2", "xlda": "xldb", "xpca": "xpcb",
     "xc2p1": "xc2p2", "xc2p3": "xc2p4", "xfca": "xfcb", "xc2n1": "xc2n2",
-    "xc2n3": "xc2n4", "xscsa": "xscsb",
+    "xc2n3": "xc2n4", "xscsa": "xscsb", "xg4a": "xg4b", "xg4pa": "xg4pb",
 }
 MIRROR_NET = {"sump": "sumn", "gp": "gn", "xa": "xb", "ya": "yb", "fa": "fb",
-              "ka": "kb", "la": "lb", "o1p": "o1n"}
+              "ka": "kb", "la": "lb", "o1p": "o1n", "ia": "ib"}
 
 # ----------------------------------------------------------------------------
 # Wiring
@@ -105,10 +111,10 @@ TRACKS = {
     "c1": ["gp", "s", "gn"],
     "c2": ["gp", "xa", "xb", "gn"],
     "c3": ["s", "vbp"],
-    "c4": ["rp"],
+    "c4": ["xa xb", "rp"],
     "c5": ["cmc", "vbs", "la lb", "vbpc", "c1b", "c2b"],
-    "c6": ["ka", "kb", "o1p o1n", "vbnf", "c1", "c2"],
-    "c7": ["fa", "xa", "xb", "fb", "vbs", "vbnc"],
+    "c6": ["ka", "kb", "o1p o1n", "ia ib", "vbnf", "c1", "c2"],
+    "c7": ["fa", "xa", "xb", "fb", "vbs", "vbnc", "s4"],
     "c8": ["ya yb", "rn", "vbs"],
     "c9": ["vbs"],
     "c10": ["yb", "vbs"],
@@ -128,6 +134,7 @@ DROPS = [
     ("xina1",  "s",  0.0, "c1"), ("xina1", "d", -4.5, "c2"), ("xina1", "g",  4.5, "c2"),
     ("xinb2",  "d", -6.5, "c2"), ("xinb2", "g",  6.5, "c2"), ("xinb2", "s",  0.0, "c3"),
     ("xrefp",  "g", -2.0, "c3"), ("xrefp", "d",  2.0, "c4"),
+    ("xg4pa",  "g", -1.0, "c3"), ("xg4pa", "d",  1.0, "c4"),
     ("xrefpc", "s",  0.0, "c4"), ("xrefpc", "g", -2.0, "c5"), ("xrefpc", "d", 2.0, "c5"),
     ("xlda",   "d",  6.0, "c5"), ("xlda",  "g", -6.0, "c5"),
     ("xpca",   "g", 20.0, "c5"), ("xpca",  "d", 25.0, "c6"), ("xpca",  "s", 30.0, "c6"),
@@ -136,6 +143,8 @@ DROPS = [
     ("xfca",   "d", -3.0, "c6"), ("xfca",  "g",  3.0, "c6"), ("xfca",  "s",  0.0, "c7"),
     ("xc2n1",  "g",  0.0, "c6"), ("xc2n1", "d", -0.7, "c7"), ("xc2n1", "s",  0.7, "c7"),
     ("xc2n3",  "g",  0.0, "c6"), ("xc2n3", "d", -0.7, "c7"), ("xc2n3", "s",  0.7, "c7"),
+    ("xg4a",   "d",  2.0, "c5"), ("xg4a",  "g", -2.0, "c6"), ("xg4a",  "s",  0.0, "c7"),
+    ("xg4t",   "g",  0.0, "c7"), ("xg4t",  "d", -4.0, "c7"), ("xg4t",  "d",  4.0, "c7"),
     ("xscsa",  "d",  3.0, "c7"), ("xscsa", "g", -4.0, "c7"), ("xscsa", "s",  0.0, "c8"),
     ("xrefc",  "d",  0.0, "c7"), ("xrefc", "g", -1.5, "c7"), ("xrefc", "s",  1.5, "c8"),
     ("xsnka",  "d", -19.0, "c8"), ("xsnka", "g", 10.0, "c8"),
@@ -167,6 +176,7 @@ PORTS = [
     ("cmc", "c5", "left"), ("vbpc", "c5", "left"),
     ("c1b", "c5", "left"), ("c2b", "c5", "right"),
     ("o1p", "c6", "left"), ("o1n", "c6", "right"), ("vbnf", "c6", "right"),
+    ("ia", "c6", "left"), ("ib", "c6", "right"),
     ("c1", "c6", "left"), ("c2", "c6", "right"),
     ("vbnc", "c7", "right"),
 ]
@@ -429,6 +439,8 @@ def build():
     for name, term, dx, channel in mirrored_drops():
         unit = units[name]
         net, x = unit.nets[term], round(unit.cx + dx, 3)
+        if abs(dx) > unit.inner / 2 - 0.3:
+            raise SystemExit(f"core.py: drop of {name} {term} at {dx:+} um lies off its strap")
         ys, yt = unit.strap_y[term], track_y(channels, channel, net)
         drawing.square(VIA1, x, ys, VIA)
         drawing.wire(METAL2, x, ys, x, yt, net)
