@@ -788,7 +788,7 @@ calculation, plus the charge of the 2 pF loads (row ``ivcm_reset``).
 ===========================
 
 The core (CH1 and stage 1, ``apuchop_core``) is drawn by ``layout/core.py``
-from the kit's nmosHV and pmosHV cells and measures 215.5 x 138.9 um. Every
+from the kit's nmosHV and pmosHV cells and measures 215.5 x 140.5 um. Every
 device sits in its own tap ring, the input pair is a cross-quad with dummies
 at the row ends, and the sinks, loads, cascodes and both current choppers are
 mirrored about the vertical axis. ``signoff/apuchop_core.toml`` holds the

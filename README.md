@@ -157,7 +157,7 @@ devices at their sizes and bias, while the chop, chain, rewake and sleep
 benches drive the real choppers.
 
 The core is drawn by `layout/core.py` from the kit's nmosHV and pmosHV cells
-(215.5 x 138.9 um, plotted below). Every device sits in its own tap ring, the
+(215.5 x 140.5 um, plotted below). Every device sits in its own tap ring, the
 input pair is a cross-quad with dummies at the row ends, and the sinks, loads,
 cascodes and both current choppers are mirrored about the vertical axis.
 `signoff/apuchop_core.toml` holds the core to zero DRC errors in the kit's two
