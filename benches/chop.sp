@@ -8,8 +8,13 @@ apuchop chop -- offset, gain and common mode while chopping
 
 .param vicm=1.1
 .param duty=0.5
-.param tseg=7.5u
 .param tper=5u
+.param tlast=1.5u
+
+* The zero segment ends after seven periods of chopping, when the
+* ripple-reduction loop has settled on the mismatch samples at tt. Rows that
+* read only the offset or the common mode set tz to 7.5 us.
+.param tz=37.5u
 
 * ----------------------------------------------------------------------------
 * Chopper clock, high for duty times the period
@@ -23,15 +28,19 @@ cclk clks 0    1p
 * ----------------------------------------------------------------------------
 * Shunt drop of 0, +20 mV and -20 mV
 * ----------------------------------------------------------------------------
-vip ip0 0 pwl(0 {vicm} {tseg} {vicm} {tseg+100n} {vicm+0.01} {2*tseg} {vicm+0.01}
-+ {2*tseg+100n} {vicm-0.01})
-vin in0 0 pwl(0 {vicm} {tseg} {vicm} {tseg+100n} {vicm-0.01} {2*tseg} {vicm-0.01}
-+ {2*tseg+100n} {vicm+0.01})
+vip ip0 0 pwl(0 {vicm} {tz} {vicm} {tz+100n} {vicm+0.01} {tz+2*tper} {vicm+0.01}
++ {tz+2*tper+100n} {vicm-0.01})
+vin in0 0 pwl(0 {vicm} {tz} {vicm} {tz+100n} {vicm-0.01} {tz+2*tper} {vicm-0.01}
++ {tz+2*tper+100n} {vicm+0.01})
 
 .include benches/chop_meas.inc
 
 .save v(vdiff) v(vcmo)
-.tran 2n {3*tseg}
+
+* Steps of up to 10 ns between the clock edges: the decks with the extracted
+* core once stopped on a too small timestep with this bound, which the
+* rounded clock source above cured for this deck.
+.tran 2n {tz+4*tper} 0 10n
 .control
 optran 0 0 0 2n 10u 5u
 run

@@ -1,26 +1,29 @@
 * ============================================================================
 * chop_meas.inc -- chop bench averages over whole periods
 * ============================================================================
-* The deck that includes this sets tseg and tper and applies 0, +20 mV and
-* -20 mV, one segment each.
+* The deck that includes this sets tz, tper and tlast and applies 0 V until
+* tz, then +20 mV for two periods and -20 mV for two periods. tz falls on a
+* ph1 start, where the ripple-reduction hold changes, so every window below
+* holds one correction. The +20 mV and -20 mV windows start one period after
+* their steps, once the update that took in the step has been made.
 
 bdiff vdiff 0 v=v(outp)-v(outn)
 bcm   vcmo  0 v=(v(outp)+v(outn))/2
 
 * ----------------------------------------------------------------------------
-* The last whole period of each segment
+* One whole period in each segment
 * ----------------------------------------------------------------------------
-.meas tran vzero        avg v(vdiff) from={tseg-tper}   to={tseg}
-.meas tran vplus        avg v(vdiff) from={2*tseg-tper} to={2*tseg}
-.meas tran vminus       avg v(vdiff) from={3*tseg-tper} to={3*tseg}
-.meas tran vocm_zero_v  avg v(vcmo)  from={tseg-tper}   to={tseg}
-.meas tran vocm_plus_v  avg v(vcmo)  from={2*tseg-tper} to={2*tseg}
-.meas tran vocm_minus_v avg v(vcmo)  from={3*tseg-tper} to={3*tseg}
+.meas tran vzero        avg v(vdiff) from={tz-tper}   to={tz}
+.meas tran vplus        avg v(vdiff) from={tz+tper}   to={tz+2*tper}
+.meas tran vminus       avg v(vdiff) from={tz+3*tper} to={tz+4*tper}
+.meas tran vocm_zero_v  avg v(vcmo)  from={tz-tper}   to={tz}
+.meas tran vocm_plus_v  avg v(vcmo)  from={tz+tper}   to={tz+2*tper}
+.meas tran vocm_minus_v avg v(vcmo)  from={tz+3*tper} to={tz+4*tper}
 
 * ngspice quietly clips an average window at the end of the run, so every
 * figure also takes the value at the last instant, which fails on a run cut
 * short.
-.meas tran vend find v(vdiff) at={3*tseg-1n}
+.meas tran vend find v(vdiff) at={tz+4*tper-1n}
 
 * ----------------------------------------------------------------------------
 * Gain, offset and the worst common mode
@@ -32,3 +35,15 @@ bcm   vcmo  0 v=(v(outp)+v(outn))/2
 .meas tran vocm_v param='0*vend + (abs(vocm_zero_v-0.85) >= abs(vocm_plus_v-0.85)
 + ? (abs(vocm_zero_v-0.85) >= abs(vocm_minus_v-0.85) ? vocm_zero_v : vocm_minus_v)
 + : (abs(vocm_plus_v-0.85) >= abs(vocm_minus_v-0.85) ? vocm_plus_v : vocm_minus_v))'
+
+* ----------------------------------------------------------------------------
+* Ripple: largest distance from the zero window's average over the last
+* tlast of each half, referred to the input
+* ----------------------------------------------------------------------------
+.meas tran rip1_max max v(vdiff) from={tz-tper/2-tlast} to={tz-tper/2}
+.meas tran rip1_min min v(vdiff) from={tz-tper/2-tlast} to={tz-tper/2}
+.meas tran rip2_max max v(vdiff) from={tz-tlast}        to={tz}
+.meas tran rip2_min min v(vdiff) from={tz-tlast}        to={tz}
+.meas tran rip1 param='rip1_max-vzero >= vzero-rip1_min ? rip1_max-vzero : vzero-rip1_min'
+.meas tran rip2 param='rip2_max-vzero >= vzero-rip2_min ? rip2_max-vzero : vzero-rip2_min'
+.meas tran ripple_uv param='0*vend + 1e6*(rip1 >= rip2 ? rip1 : rip2)/abs(gain)'

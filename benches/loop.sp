@@ -39,7 +39,7 @@ xbias  ben benb avdd 0 vbp vbpc vbn vbnc vbnf apuchop_bias
 * ----------------------------------------------------------------------------
 xrnet  inp inn sump sumn outp outn 0 apuchop_rnet
 xcore  avdd 0 sump sumn o1p o1n ph1 ph1b ph2 ph2b c1 c1b c2 c2b cmc
-+ vbp vbpc vbnc vbnf apuchop_core
++ vbp vbpc vbnc vbnf ia ib apuchop_core
 xcmfb  outp outn vcm cmc vbp vbpc vbnc avdd 0 apuchop_cmfb
 xst2   o1p o1n ampp ampn vcm rst rstb ben vbn avdd 0 apuchop_stage2
 vinjp  outp ampp dc 0 ac 0
@@ -48,6 +48,11 @@ iinjp  0 outp dc 0 ac 0
 iinjn  0 outn dc 0 ac 0
 xclp   outp 0 cap_cmim w=36.5u l=36.5u
 xcln   outn 0 cap_cmim w=36.5u l=36.5u
+
+* With the clock held, the ripple-reduction loop never updates its hold, so
+* it loads the outputs with its sampling capacitors and nothing else.
+xrrl   outp outn ia ib ph1 ph2 c1 c1b c2 c2b clk_h clk_hb rst rstb vbp vbpc vbn
++ vbnc vbnf avdd 0 apuchop_rrl
 
 .options method=gear maxord=2 reltol=5e-4
 * Operating point from a transient with ramped supplies, as in rig.inc

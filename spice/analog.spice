@@ -28,9 +28,15 @@ xbias  ben benb avdd vss vbp vbpc vbn vbnc vbnf apuchop_bias
 * ----------------------------------------------------------------------------
 xrnet  inp inn sump sumn outp outn vss apuchop_rnet
 xcore  avdd vss sump sumn o1p o1n ph1 ph1b ph2 ph2b c1 c1b c2 c2b cmc
-+ vbp vbpc vbnc vbnf apuchop_core
++ vbp vbpc vbnc vbnf ia ib apuchop_core
 xcmfb  outp outn vcm cmc vbp vbpc vbnc avdd vss apuchop_cmfb
 xst2   o1p o1n outp outn vcm rst rstb ben vbn avdd vss apuchop_stage2
+
+* ----------------------------------------------------------------------------
+* Ripple-reduction loop
+* ----------------------------------------------------------------------------
+xrrl   outp outn ia ib ph1 ph2 c1 c1b c2 c2b clk_h clk_hb rst rstb vbp vbpc vbn
++ vbnc vbnf avdd vss apuchop_rrl
 
 * wire loads on the long bias and phase nets
 xcwb1 vbp  vss cparasitic c=50f

@@ -9,8 +9,8 @@
 * out. The integrator (ip, in) is copied onto the hold (ia, ib) in the CH1 gap
 * before ph1, so Gm4 sees a correction that is constant over every period.
 
-.subckt apuchop_rrl outp outn ia ib ph1 ph2 c1 c1b c2 c2b clk_hb rst rstb ben
-+ vbp vbpc vbn vbnc avdd vss
+.subckt apuchop_rrl outp outn ia ib ph1 ph2 c1 c1b c2 c2b clk_h clk_hb rst rstb
++ vbp vbpc vbn vbnc vbnf avdd vss
 
 * ----------------------------------------------------------------------------
 * Local cells
@@ -37,29 +37,41 @@ xp_c y  c s2   avdd sg13_hv_pmos w=6u l=0.4u  ng=1
 .ends rrl_nor3
 
 * ----------------------------------------------------------------------------
-* Gap before ph1, freeze and transfer
+* Freeze and transfer
 * ----------------------------------------------------------------------------
-* rst is sampled in the gap before each ph1, so after the output reset opens
-* (at a ph2 start) the loop stays frozen until the next ph1, when both
-* sampling pairs hold settled levels. Frozen, Gm3 sees zero and the hold is
-* tied to the integrator, which sets its common mode after power-up.
-xgap   clk_hb ph1 ph2 gap   avdd vss rrl_nor3
-xgapb  gap    gapb          avdd vss rrl_inv
-xlatn  rst    gap  m    vss  sg13_hv_nmos w=1u l=0.45u ng=1
-xlatp  rst    gapb m    avdd sg13_hv_pmos w=1u l=0.4u  ng=1
-xcm    m      vss  cap_cmim w=4u l=4u                     $ 24 fF, holds for a period
-xmb    m      mb            avdd vss rrl_inv
-xfrz   rstb   mb   frz      avdd vss rrl_nand2               $ rst or the sampled rst
-xfrzb  frz    frzb          avdd vss rrl_inv
-xfrzen frz    ben  frzenb   avdd vss rrl_nand2
-xtr    gapb   frzenb tr       avdd vss rrl_nand2               $ gap, or frozen with the bias on
-xtrb   tr     trb           avdd vss rrl_inv
+* rst is sampled in the CH1 gap before each ph1 (m) and passed on in the gap
+* before ph2 (m2). The integrator is cleared and Gm3 sees zero while rst or m
+* is high, so after the output reset opens (at a ph2 start) it first
+* integrates the whole next period. The hold takes it in the gap before the
+* ph1 after that, when m2 has fallen too. m and m2 start high because their
+* capacitors sit on avdd, and a stopped clock leaves the hold untouched.
+xgap1  clk_hb ph1  ph2  gap1 avdd vss rrl_nor3
+xgap1b gap1   gap1b          avdd vss rrl_inv
+xgap2  clk_h  ph1  ph2  gap2 avdd vss rrl_nor3
+xgap2b gap2   gap2b          avdd vss rrl_inv
+
+xlmn   rst    gap1  m    vss  sg13_hv_nmos w=1u l=0.45u ng=1
+xlmp   rst    gap1b m    avdd sg13_hv_pmos w=1u l=0.4u  ng=1
+xcm    m      avdd  cap_cmim w=4u l=4u                    $ 24 fF, holds for a period
+xmb    m      mb             avdd vss rrl_inv
+xmq    mb     mq             avdd vss rrl_inv
+xlm2n  mq     gap2  m2   vss  sg13_hv_nmos w=1u l=0.45u ng=1
+xlm2p  mq     gap2b m2   avdd sg13_hv_pmos w=1u l=0.4u  ng=1
+xcm2   m2     avdd  cap_cmim w=4u l=4u
+xm2b   m2     m2b            avdd vss rrl_inv
+
+xfrz   rstb   mb    frz      avdd vss rrl_nand2              $ rst or m
+xfrzb  frz    frzb           avdd vss rrl_inv
+xfrz2  rstb   m2b   frz2     avdd vss rrl_nand2              $ rst or m2
+xfrz2b frz2   frz2b          avdd vss rrl_inv
+xtrn   gap1   frz2b trb      avdd vss rrl_nand2
+xtrp   trb    tr             avdd vss rrl_inv
 
 * read switch gates
-xrdx1  ph2    frzb rdxb     avdd vss rrl_nand2
-xrdx2  rdxb   rdx           avdd vss rrl_inv
-xrdy1  ph1    frzb rdyb     avdd vss rrl_nand2
-xrdy2  rdyb   rdy           avdd vss rrl_inv
+xrdx1  ph2    frzb  rdxb     avdd vss rrl_nand2
+xrdx2  rdxb   rdx            avdd vss rrl_inv
+xrdy1  ph1    frzb  rdyb     avdd vss rrl_nand2
+xrdy2  rdyb   rdy            avdd vss rrl_inv
 
 * ----------------------------------------------------------------------------
 * Sampling pairs and read switches
@@ -96,50 +108,60 @@ xib2   a      hn   sn   sn   sg13_hv_pmos w=1u l=40u ng=1
 * ----------------------------------------------------------------------------
 * Folded cascode, chopped at its low-impedance nodes
 * ----------------------------------------------------------------------------
-xska   a      vbn  vss  vss  sg13_hv_nmos w=1u l=4u ng=1    $ 2.5 uA, a quarter N unit, drain near 0.5 V
-xskb   b      vbn  vss  vss  sg13_hv_nmos w=1u l=4u ng=1
+* The cascodes sit outside the choppers, so their threshold mismatch moves a
+* chopped node and comes back through that node's conductance unchopped. Gm3
+* is only 0.45 uA/V, so the sinks are cascoded and the loads long, which keeps
+* that conductance near 1 % of Gm3.
+xska   as     vbn  vss  vss  sg13_hv_nmos w=1u l=14u ng=1   $ 0.7 uA, N-unit density
+xskb   bs     vbn  vss  vss  sg13_hv_nmos w=1u l=14u ng=1
+xsca   a      vbnc as   vss  sg13_hv_nmos w=1u l=7u  ng=1   $ NC-unit density
+xscb   b      vbnc bs   vss  sg13_hv_nmos w=1u l=7u  ng=1
 xcn1   a      c1   fa   vss  sg13_hv_nmos w=1u l=0.45u ng=1
 xcn2   b      c1   fb   vss  sg13_hv_nmos w=1u l=0.45u ng=1
 xcn3   a      c2   fb   vss  sg13_hv_nmos w=1u l=0.45u ng=1
 xcn4   b      c2   fa   vss  sg13_hv_nmos w=1u l=0.45u ng=1
-xfca   ip     vbnc fa   vss  sg13_hv_nmos w=1u l=2.5u ng=1  $ NC-unit density
-xfcb   in     vbnc fb   vss  sg13_hv_nmos w=1u l=2.5u ng=1
+xfca   ip     vbnf fa   vss  sg13_hv_nmos w=1u l=13u ng=1   $ 0.5 uA, NF-unit density, fold near 0.9 V
+xfcb   in     vbnf fb   vss  sg13_hv_nmos w=1u l=13u ng=1
 
-xlda   la     cmc3 avdd avdd sg13_hv_pmos w=4u l=2u  ng=1   $ 2 uA, Vdsat below the 0.4 V the cascode leaves
-xldb   lb     cmc3 avdd avdd sg13_hv_pmos w=4u l=2u  ng=1
+xlda   la     cmc3 avdd avdd sg13_hv_pmos w=4u l=10u ng=1   $ 0.5 uA, Vdsat below the 0.4 V the cascode leaves
+xldb   lb     cmc3 avdd avdd sg13_hv_pmos w=4u l=10u ng=1
 xcp1   la     c1b  ka   avdd sg13_hv_pmos w=1u l=0.4u ng=1
 xcp2   lb     c1b  kb   avdd sg13_hv_pmos w=1u l=0.4u ng=1
 xcp3   la     c2b  kb   avdd sg13_hv_pmos w=1u l=0.4u ng=1
 xcp4   lb     c2b  ka   avdd sg13_hv_pmos w=1u l=0.4u ng=1
-xpca   ip     vbpc ka   avdd sg13_hv_pmos w=2u l=2.5u ng=1  $ PC-unit density
-xpcb   in     vbpc kb   avdd sg13_hv_pmos w=2u l=2.5u ng=1
+xpca   ip     vbpc ka   avdd sg13_hv_pmos w=1u l=5u  ng=1   $ PC-unit density
+xpcb   in     vbpc kb   avdd sg13_hv_pmos w=1u l=5u  ng=1
 
 * ----------------------------------------------------------------------------
 * Integrator common mode, held near vbp
 * ----------------------------------------------------------------------------
 * vbp keeps the Gm4 tail out of triode at every corner. The vbp-side
 * currents set cmc3, so a rise of the integrator common mode lowers the load
-* current. The folded branches run at 2 uA, five times the input pairs, so
-* the 8 pF of integrator and hold reach vbp within a few us of power-up.
-xct1   sc1    vbn  vss  vss  sg13_hv_nmos w=1u l=5u  ng=1   $ 2 uA
-xct2   sc2    vbn  vss  vss  sg13_hv_nmos w=1u l=5u  ng=1
+* current.
+xct1   sc1    vbn  vss  vss  sg13_hv_nmos w=1u l=20u ng=1   $ 0.5 uA
+xct2   sc2    vbn  vss  vss  sg13_hv_nmos w=1u l=20u ng=1
 xcs1   dsig   ip   sc1  vss  sg13_hv_nmos w=1u l=4u  ng=1   $ linear over the +/-0.15 V of the integrator
 xcr1   cmc3   vbp  sc1  vss  sg13_hv_nmos w=1u l=4u  ng=1
 xcs2   dsig   in   sc2  vss  sg13_hv_nmos w=1u l=4u  ng=1
 xcr2   cmc3   vbp  sc2  vss  sg13_hv_nmos w=1u l=4u  ng=1
-xdsig  dsig   dsig avdd avdd sg13_hv_pmos w=4u l=2u  ng=1
-xdref  cmc3   cmc3 avdd avdd sg13_hv_pmos w=4u l=2u  ng=1   $ mirrored 1:1 by the loads
+xdsig  dsig   dsig avdd avdd sg13_hv_pmos w=4u l=10u ng=1
+xdref  cmc3   cmc3 avdd avdd sg13_hv_pmos w=4u l=10u ng=1   $ mirrored 1:1 by the loads
 
 * ----------------------------------------------------------------------------
 * Integrator and hold
 * ----------------------------------------------------------------------------
 xcip   ip     vss  cap_cmim w=36.5u l=36.5u                   $ 2 pF
 xcin   in     vss  cap_cmim w=36.5u l=36.5u
+xclrn  ip     frz  in   vss  sg13_hv_nmos w=1u l=0.45u ng=1
+xclrp  ip     frzb in   avdd sg13_hv_pmos w=2u l=0.4u  ng=1
 xtrpn  ip     tr   ia   vss  sg13_hv_nmos w=4u l=0.45u ng=1   $ settles in the 10 ns gap
 xtrpp  ip     trb  ia   avdd sg13_hv_pmos w=8u l=0.4u  ng=1
 xtrnn  in     tr   ib   vss  sg13_hv_nmos w=4u l=0.45u ng=1
 xtrnp  in     trb  ib   avdd sg13_hv_pmos w=8u l=0.4u  ng=1
-xcha   ia     vss  cap_cmim w=62u l=62u                       $ 5.8 pF, sets the loop gain with Gm3 and Gm4
-xchb   ib     vss  cap_cmim w=62u l=62u
+* The hold capacitors return to vbp, so from power-up the hold starts with
+* no difference at the integrator's common mode. Any common-mode step at a
+* transfer would come back as a difference through the capacitors' mismatch.
+xcha   ia     vbp  cap_cmim w=62u l=62u                       $ 5.8 pF, sets the loop gain with Gm3 and Gm4
+xchb   ib     vbp  cap_cmim w=62u l=62u
 
 .ends apuchop_rrl
