@@ -127,31 +127,42 @@ def ngspice(directory, name, text):
 # Parameters from the block figures
 # ----------------------------------------------------------------------------
 
-def parameters(blocks):
-    """Model parameters (plusarg names) from the figures of the block decks."""
+def network(blocks):
+    """Gain ratio, R1 and source resistance from the ratio deck's figures."""
     r1a, r1b = blocks["r1a_ohm"], blocks["r1b_ohm"]
     r2a, r2b = blocks["r2a_ohm"], blocks["r2b_ohm"]
     if min(r1a, r1b, r2a, r2b) <= 0:
         raise BenchError("a gain network resistance is not positive")
-    ratio = (r2a / r1a + r2b / r1b) / 2
-    r1 = (r1a + r1b) / 2
-    loop = 10 ** (blocks["loop_gain_db"] / 20)
-    gain = ratio * r1 / (r1 + RS_OHM) * loop / (1 + loop)
-    values = {
-        "gain_ratio":   ratio,
-        "r1_ohm":       r1,
-        "rs_ohm":       RS_OHM,
-        "loop_gain_db": blocks["loop_gain_db"],
-        "fc_mhz":       blocks["fc_mhz"],
-        "pm_deg":       blocks["pm_deg"],
-        "offset_uv":    blocks["vzero_uv"] / gain,
-        "iactive_ua":   blocks["iactive_ua"],
-        "ireset_ua":    blocks["ireset_ua"],
-        "ipd_ua":       blocks["ipd_ua"],
-        "tstart_us":    blocks["tstart_us"],
-        "vout_min_v":   max(blocks["outp_min_v"], blocks["outn_min_v"]),
-        "vout_max_v":   min(blocks["outp_max_v"], blocks["outn_max_v"]),
+    return {
+        "gain_ratio": (r2a / r1a + r2b / r1b) / 2,
+        "r1_ohm":     (r1a + r1b) / 2,
+        "rs_ohm":     RS_OHM,
     }
+
+
+def closed_loop_gain(values):
+    """The model's DC gain equation."""
+    loop = 10 ** (values["loop_gain_db"] / 20)
+    return (values["gain_ratio"] * values["r1_ohm"] / (values["r1_ohm"] + values["rs_ohm"])
+            * loop / (1 + loop))
+
+
+def parameters(blocks):
+    """Model parameters (plusarg names) from the figures of the block decks."""
+    values = network(blocks)
+    values["loop_gain_db"] = blocks["loop_gain_db"]
+    gain = closed_loop_gain(values)
+    values.update({
+        "fc_mhz":     blocks["fc_mhz"],
+        "pm_deg":     blocks["pm_deg"],
+        "offset_uv":  blocks["vzero_uv"] / gain,
+        "iactive_ua": blocks["iactive_ua"],
+        "ireset_ua":  blocks["ireset_ua"],
+        "ipd_ua":     blocks["ipd_ua"],
+        "tstart_us":  blocks["tstart_us"],
+        "vout_min_v": max(blocks["outp_min_v"], blocks["outn_min_v"]),
+        "vout_max_v": min(blocks["outp_max_v"], blocks["outn_max_v"]),
+    })
     if not 0 < values["pm_deg"] < 90:
         raise BenchError(f"phase margin {values['pm_deg']} deg is outside the model's range")
     if values["fc_mhz"] <= 0 or values["tstart_us"] < 0:
@@ -240,20 +251,39 @@ def model_step(root, directory, values):
 # Main
 # ----------------------------------------------------------------------------
 
-def run():
-    root = os.getcwd()
+def environment():
+    """Run folder, model header and netlist that signoff hands a command bench."""
     try:
-        directory = os.environ["SIGNOFF_DIR"]
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
+        return os.environ["SIGNOFF_DIR"], os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     except KeyError as error:
         raise BenchError(f"{error.args[0]} is not set")
 
+
+def block_figures(root, directory, header, netlist, decks):
     blocks = {}
-    for name, levels, names in DECKS:
+    for name, levels, names in decks:
         output = ngspice(directory, name, compose(root, name, levels, header, netlist))
         blocks.update(measure.parse_figures(output, names))
-    values = parameters(blocks)
+    return blocks
+
+
+def report(label, run):
+    """Print the figures that run returns, or stop with the bench's error."""
+    try:
+        figures = run()
+    except (BenchError, measure.MeasureError, OSError) as error:
+        sys.exit(f"{label}: {error}")
+    for name, value in figures.items():
+        if math.isnan(value) or math.isinf(value):
+            sys.exit(f"{label}: {name} is not finite")
+    for name, value in figures.items():
+        print(f"{name} = {value:+.6g}")
+
+
+def run():
+    root = os.getcwd()
+    directory, header, netlist = environment()
+    values = parameters(block_figures(root, directory, header, netlist, DECKS))
 
     model = model_figures(root, directory, values)
     model_time, model_vout = model_step(root, directory, values)
@@ -276,16 +306,5 @@ def run():
     return figures
 
 
-def main():
-    try:
-        figures = run()
-    except (BenchError, measure.MeasureError, OSError) as error:
-        sys.exit(f"model bench: {error}")
-    for name, value in figures.items():
-        if math.isnan(value) or math.isinf(value):
-            sys.exit(f"model bench: {name} is not finite")
-        print(f"{name} = {value:+.6g}")
-
-
 if __name__ == "__main__":
-    main()
+    report("model bench", run)

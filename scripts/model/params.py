@@ -43,6 +43,18 @@ def parse_arguments(text):
     return comments, fields
 
 
+def read_arguments(path):
+    """Comment lines and {name: value} of a parameter file."""
+    try:
+        with open(path) as handle:
+            comments, fields = parse_arguments(handle.read())
+    except OSError as error:
+        raise ParamsError(f"cannot read {path}: {error}") from None
+    except ParamsError as error:
+        raise ParamsError(f"{path}: {error}") from None
+    return comments, {name: float(field) for name, field in fields.items()}
+
+
 def arguments_text(log, run):
     names = ["param_" + name for name in bench.PARAMETERS]
     values = measure.parse_figures(log, names)

@@ -33,15 +33,10 @@ class RecordError(Exception):
 # ----------------------------------------------------------------------------
 
 def read_arguments(path):
-    """Comment lines and values of a parameter file."""
     try:
-        with open(path) as handle:
-            comments, fields = params.parse_arguments(handle.read())
-    except OSError as error:
-        raise RecordError(f"cannot read {path}: {error}")
+        return params.read_arguments(path)
     except params.ParamsError as error:
-        raise RecordError(f"{path}: {error}")
-    return comments, {name: float(field) for name, field in fields.items()}
+        raise RecordError(str(error))
 
 
 def simulate(top, arguments, work):
