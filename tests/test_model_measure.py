@@ -11,6 +11,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "scripts", "model"))
 
 import bench     # noqa: E402
+import gain      # noqa: E402
 import measure   # noqa: E402
 import params    # noqa: E402
 import records   # noqa: E402
@@ -210,6 +211,81 @@ def test_parameters_missing_block_figure_fails():
         bench.parameters(blocks)
 
 
+def test_network_known_answer():
+    values = bench.network(dict(BLOCKS, r1a_ohm=9900.0, r1b_ohm=10100.0))
+    assert values["gain_ratio"] == pytest.approx((200000 / 9900 + 200000 / 10100) / 2)
+    assert values["r1_ohm"] == pytest.approx(10000.0)
+    assert values["rs_ohm"] == bench.RS_OHM
+
+
+def test_network_negative_resistance_fails():
+    with pytest.raises(bench.BenchError):
+        bench.network(dict(BLOCKS, r2b_ohm=-200000.0))
+
+
+def test_closed_loop_gain_known_answer():
+    values = {"gain_ratio": 20.0, "r1_ohm": 10000.0, "rs_ohm": 20.0, "loop_gain_db": 20.0}
+    assert bench.closed_loop_gain(values) == pytest.approx(20 * 10000 / 10020 * 10 / 11)
+
+
+def test_closed_loop_gain_rises_with_loop_gain():
+    values = {"gain_ratio": 20.0, "r1_ohm": 10000.0, "rs_ohm": 0.0, "loop_gain_db": 40.0}
+    low = bench.closed_loop_gain(values)
+    high = bench.closed_loop_gain(dict(values, loop_gain_db=80.0))
+    assert low == pytest.approx(20 * 100 / 101)
+    assert high == pytest.approx(20 * 1e4 / (1 + 1e4))
+
+
+# ----------------------------------------------------------------------------
+# Gain bench
+# ----------------------------------------------------------------------------
+
+TYPICAL_SET = {name: 1.0 for name in bench.PARAMETERS}
+
+
+def test_corner_values_take_the_gain_terms_of_the_corner():
+    blocks = dict(BLOCKS, r2a_ohm=215000.0, loop_gain_db=91.0)
+    values = gain.corner_values(TYPICAL_SET, blocks)
+    assert values["gain_ratio"] == pytest.approx(20.75)
+    assert values["r1_ohm"] == pytest.approx(10000.0)
+    assert values["rs_ohm"] == bench.RS_OHM
+    assert values["loop_gain_db"] == 91.0
+    assert values["fc_mhz"] == 1.0
+    assert values["offset_uv"] == 1.0
+
+
+def test_corner_values_leave_the_typical_set_alone():
+    typical = dict(TYPICAL_SET)
+    gain.corner_values(typical, BLOCKS)
+    assert typical == TYPICAL_SET
+
+
+def test_corner_values_incomplete_typical_set_fails():
+    typical = dict(TYPICAL_SET)
+    del typical["pm_deg"]
+    with pytest.raises(bench.BenchError):
+        gain.corner_values(typical, BLOCKS)
+
+
+def test_corner_values_missing_loop_gain_fails():
+    blocks = dict(BLOCKS)
+    del blocks["loop_gain_db"]
+    with pytest.raises(KeyError):
+        gain.corner_values(TYPICAL_SET, blocks)
+
+
+def test_gain_bench_decks_are_ratio_and_loop():
+    assert [deck[0] for deck in gain.DECKS] == ["ratio", "loop_static"]
+    names = [name for deck in gain.DECKS for name in deck[2]]
+    assert {"r1a_ohm", "r1b_ohm", "r2a_ohm", "r2b_ohm", "loop_gain_db"} <= set(names)
+
+
+def test_bench_outside_signoff_fails(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    with pytest.raises(bench.BenchError):
+        bench.environment()
+
+
 def test_kit_cells_only_those_missing():
     deck = "xbclk chop_clk clks drv 0 sg13g2_buf_1\nxiclk a b dvdd 0 sg13g2_inv_1\n"
     netlist = ".subckt sg13g2_inv_1 Y A VDD VSS\n.ends\n"
@@ -240,6 +316,24 @@ def test_arguments_text_missing_parameter_fails():
     log = "".join(f"param_{name} = 1\n" for name in bench.PARAMETERS[1:])
     with pytest.raises(measure.MeasureError):
         params.arguments_text(log, "run")
+
+
+def test_read_arguments_values_and_comments(tmp_path):
+    path = tmp_path / "set.args"
+    path.write_text("# typical\n+gain_ratio=20\n\n+loop_gain_db=-3.5e1\n")
+    comments, values = params.read_arguments(str(path))
+    assert comments == ["# typical"]
+    assert values == {"gain_ratio": 20.0, "loop_gain_db": -35.0}
+
+
+def test_read_arguments_missing_file_fails(tmp_path):
+    with pytest.raises(params.ParamsError):
+        params.read_arguments(str(tmp_path / "none.args"))
+
+
+def test_tt_args_read_as_a_typical_set():
+    _, values = params.read_arguments(os.path.join(ROOT, gain.TYPICAL))
+    assert set(values) == set(bench.PARAMETERS)
 
 
 def test_read_arguments_garbled_fails(tmp_path):

@@ -12,7 +12,9 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "scripts", "model"))
 
 import bench    # noqa: E402
+import gain     # noqa: E402
 import measure  # noqa: E402
+import params   # noqa: E402
 
 PERIOD = 5e-6
 
@@ -52,6 +54,18 @@ def test_gain_from_ratio_source_and_loop_gain(tmp_path):
 def test_gain_follows_the_ratio(tmp_path):
     figures = run_wake(tmp_path, dict(TYPICAL, gain_ratio=10.0, rs_ohm=0.0, loop_gain_db=200.0))
     assert figures["gain"] == pytest.approx(10.0, rel=1e-6)
+
+
+@pytest.mark.parametrize("r2a_ohm, expected", [(200000.0, 20.0), (215000.0, 20.75)])
+def test_gain_bench_on_the_typical_set(tmp_path, r2a_ohm, expected):
+    # The typical set's offset, dynamics and swing must leave the settled
+    # gain to the equation, with the ratio and loop gain of the corner.
+    _, typical = params.read_arguments(os.path.join(ROOT, gain.TYPICAL))
+    blocks = {"r1a_ohm": 10000.0, "r1b_ohm": 10000.0, "r2a_ohm": r2a_ohm, "r2b_ohm": 200000.0,
+              "loop_gain_db": 60.0}
+    values = gain.corner_values(typical, blocks)
+    figures = run_wake(tmp_path, values)
+    assert figures["gain"] == pytest.approx(expected * 10000 / 10020 * 1000 / 1001, rel=1e-6)
 
 
 @pytest.mark.parametrize("offset", [30.0, -30.0])
