@@ -3,10 +3,11 @@ apuchop drift -- offset drift from -40 C to 125 C
 * drift.sp -- offset drift from -40 C to 125 C
 * ============================================================================
 * Both temperatures run in one deck, so a mismatch sample keeps its draw. The
-* unchopped offset, from the ripple of the last two periods, is printed as
-* well and follows the same draw at both ends. An average over a window past
-* the end of a run cut short reads zero, so each offset also takes the last
-* value, which fails there.
+* offset is the average of the last whole period, which starts 2.5 us after
+* the clock. The unchopped offset, from the ripple of that period, is printed
+* as well and follows the same draw at both ends. An average over a window
+* past the end of a run cut short reads zero, so each offset also takes the
+* last value, which fails there.
 .include spice/core.spice
 .include spice/analog.spice
 .include benches/rig.inc
@@ -30,16 +31,14 @@ option reltol=1e-4
 * Cold
 * ----------------------------------------------------------------------------
 option temp=-40
-tran 2n 17.5u
+tran 2n 10u
 let vdiff = v(outp) - v(outn)
-meas tran vcold avg vdiff from=7.5u to=17.5u
-meas tran high1 avg vdiff from=7.5u  to=10u
-meas tran low1  avg vdiff from=10u   to=12.5u
-meas tran high2 avg vdiff from=12.5u to=15u
-meas tran low2  avg vdiff from=15u   to=17.5u
-meas tran endcold find vdiff at=17.49u
+meas tran vcold avg vdiff from=5u to=10u
+meas tran low  avg vdiff from=5u   to=7.5u
+meas tran high avg vdiff from=7.5u to=10u
+meas tran endcold find vdiff at=9.99u
 let offset_cold_uv = 1e6 * vcold / 19.96 + 0 * endcold
-let raw_cold_uv    = 1e6 * (high1 + high2 - low1 - low2) / 4 / 21
+let raw_cold_uv    = 1e6 * (high - low) / 2 / 21
 echo "offset_cold_uv = $&offset_cold_uv"
 echo "raw_cold_uv = $&raw_cold_uv"
 set cold = $&offset_cold_uv
@@ -48,16 +47,14 @@ set cold = $&offset_cold_uv
 * Hot
 * ----------------------------------------------------------------------------
 option temp=125
-tran 2n 17.5u
+tran 2n 10u
 let vdiff = v(outp) - v(outn)
-meas tran vhot  avg vdiff from=7.5u to=17.5u
-meas tran high1 avg vdiff from=7.5u  to=10u
-meas tran low1  avg vdiff from=10u   to=12.5u
-meas tran high2 avg vdiff from=12.5u to=15u
-meas tran low2  avg vdiff from=15u   to=17.5u
-meas tran endhot find vdiff at=17.49u
+meas tran vhot  avg vdiff from=5u to=10u
+meas tran low  avg vdiff from=5u   to=7.5u
+meas tran high avg vdiff from=7.5u to=10u
+meas tran endhot find vdiff at=9.99u
 let offset_hot_uv = 1e6 * vhot / 19.96 + 0 * endhot
-let raw_hot_uv    = 1e6 * (high1 + high2 - low1 - low2) / 4 / 21
+let raw_hot_uv    = 1e6 * (high - low) / 2 / 21
 echo "offset_hot_uv = $&offset_hot_uv"
 echo "raw_hot_uv = $&raw_hot_uv"
 
