@@ -286,6 +286,27 @@ def test_bench_outside_signoff_fails(monkeypatch):
         bench.environment()
 
 
+def test_report_prints_signed_figures(capsys):
+    bench.report("bench", lambda: {"gain": 19.96, "offset_uv": -0.01})
+    assert capsys.readouterr().out == "gain = +19.96\noffset_uv = -0.01\n"
+
+
+@pytest.mark.parametrize("value", [math.nan, math.inf])
+def test_report_non_finite_figure_fails(capsys, value):
+    with pytest.raises(SystemExit) as stop:
+        bench.report("bench", lambda: {"gain": 19.96, "offset_uv": value})
+    assert stop.value.code != 0
+    assert capsys.readouterr().out == ""
+
+
+def test_report_bench_error_fails():
+    def broken():
+        raise bench.BenchError("ngspice ratio exited with 1")
+    with pytest.raises(SystemExit) as stop:
+        bench.report("bench", broken)
+    assert "ratio" in str(stop.value.code)
+
+
 def test_kit_cells_only_those_missing():
     deck = "xbclk chop_clk clks drv 0 sg13g2_buf_1\nxiclk a b dvdd 0 sg13g2_inv_1\n"
     netlist = ".subckt sg13g2_inv_1 Y A VDD VSS\n.ends\n"
