@@ -179,7 +179,12 @@ corner from short block simulations of its own (the resistor network's
 operating point, the loop's AC run with the choppers held, a chopping run at
 zero input, the sleep current and the bias start), runs the model on a 20 mV
 step, runs the transistors on the same step in a separate deck, and prints
-the model's figures and their agreement. The sequencer's self-checking
+the model's figures and their agreement. The row model_gain reads a shorter
+command bench of its own, `model_gain` (`scripts/model/gain.py`), which runs
+only the resistor network's operating point and the loop's AC run at each
+corner, then the model with its other parameters from `model/tt.args`. The
+offset cancels between the +20 mV and -20 mV readings, and the other
+parameters only shape the wake. The sequencer's self-checking
 testbench `tb/apuchop_wake_tb.sv` runs the sequencer with the model, on the
 RTL and on the synthesised gates, beside the sequencer's own testbench and
 reset test.
