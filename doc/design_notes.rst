@@ -302,6 +302,106 @@ sample completed with the 7.5 us segments (-8.79 uV), so the stop follows the
 run's step history and not a circuit state. Its cause was not traced, and it
 stays listed in signoff/pending.
 
+3.11 Shorter model gain, drift and rewake runs
+----------------------------------------------
+
+In the clean-clone CI run the planted faults took about 13 minutes, most of
+them for the R2 fault, which reran the whole model bench at the three corners
+for a row that needs only the model's gain. The block decks of the model bench
+were timed at tt with the core extracted, from the decks that ``signoff sim
+signoff/apuchop.toml model --corner tt`` wrote, as listed below.
+
+=================  ==========================================  ============
+Deck               Simulates                                   CPU time (s)
+=================  ==========================================  ============
+ratio              gain network operating point                0.15
+loop_static        loop AC runs, output swing, reset current   9.3
+offset             chopping run at zero input                  89.8
+sleep              supply current with pd high                 61.3
+start              bias start                                  1.8
+step               transistor step                             84.8
+whole bench        decks, Icarus runs, extraction of the core  248
+=================  ==========================================  ============
+
+The model's gain is R2 / (R1 + Rs) times T0 / (1 + T0), so it needs the ratio
+deck and the DC loop gain T0 of loop_static. The loop term lowers the gain by
+0.003 % at ff_hot (91.0 dB), far inside the 1 % limit, but loop_static costs
+only 9 s, so it stays and the row keeps the corner's own loop gain. Row
+model_gain now reads the bench ``model_gain`` (``scripts/model/gain.py``),
+which runs these two decks and then the model's wake testbench in Icarus with
+the other parameters taken from ``model/tt.args``. The offset cancels between
+the +20 mV and -20 mV readings, and the remaining parameters only shape the
+wake. The full model bench still runs for the other model rows and prints the
+same gain. The two benches compare as follows (extracted core, other blocks on
+schematic).
+
+=====================================  =========  =========  =========
+Run                                    tt         ss_cold    ff_hot
+=====================================  =========  =========  =========
+model bench, gain                      19.9599    19.9631    19.9559
+model_gain bench, gain                 19.9599    19.9631    19.9559
+model_gain bench, R2 fault planted     20.7371    20.7405    20.7329
+=====================================  =========  =========  =========
+
+The whole model bench took 744 s of CPU time for the three corners, and the
+model_gain bench 36.6 s. In the fault check (``signoff run
+signoff/apuchop.toml --only faults``) the R2 fault's run of the row took 39 s
+of wall time and failed at every corner.
+
+The drift deck ran 17.5 us at each temperature and averaged the output from
+7.5 to 17.5 us. The chop waveform of section 3.9 shows every one-period
+average settled 2.5 us after the clock starts, and the drift clock starts at
+2.5 us, so each temperature now runs 10 us and the offset is the average from
+5 to 10 us. The unchopped offset comes from the two halves of that period. Two
+mismatch samples at tt (``--samples 2``, extracted core) read as follows.
+
+======  =======  ================  ===============  ================
+Sample  Run      Offset cold (uV)  Offset hot (uV)  Drift (uV/C)
+======  =======  ================  ===============  ================
+1       17.5 us  7.50994           9.34744          0.0111364
+1       10 us    7.50994           9.34764          0.0111376
+2       17.5 us  6.49101           3.16233          -0.0201738
+2       10 us    6.49101           3.16233          -0.0201738
+======  =======  ================  ===============  ================
+
+The unchopped offsets (-989.22 and -908.016 uV for sample 1, -809.51 and
+-720.142 uV for sample 2) were the same in both decks. Each offset still takes
+the value at the last instant, so a run cut short fails.
+
+In the rewake deck the output settles 22.71 us into the run at tt for either
+pulse (the last release at 11.03 or 12.01 us, plus 11.68 or 10.70 us), and
+22.67 us at ss_cold. The post script takes the final value from the last
+period and needs one whole period after the settling, so the 40 us waveforms
+of tt and ss_cold were cut at earlier ends and measured again. Every cut down
+to 28 us gave the same wake, reading and reset current in the four cases, and
+27.5 us failed with 'output never settles'. The deck now ends at 30 us. Both
+decks read the same wake at tt and ss_cold (extracted core), as listed below.
+
+========  ======  ==============  ==============
+Corner    tpulse  40 us run (us)  30 us run (us)
+========  ======  ==============  ==============
+tt        20 ns   11.68           11.68
+tt        1 us    10.70           10.70
+ss_cold   20 ns   11.64           11.64
+ss_cold   1 us    10.66           10.66
+========  ======  ==============  ==============
+
+The drift deck saves only outp and outn, and the rewake deck saves the eight
+vectors that ``scripts/chain_post.py`` reads. The CPU time of one run, listed
+below, is the user time of each ``signoff sim`` command above divided by its
+runs (extracted core, on the shared 8-core machine). The row model_gain was
+read from the whole model bench before. That bench still runs for the other
+model rows, so the row's own bench adds about 12 s a corner to the sign-off
+run and takes the whole model bench out of the fault check.
+
+======================  ==============  =============
+Bench                   Before (s/run)  After (s/run)
+======================  ==============  =============
+model_gain row, tt      248             11.3
+drift                   266             179
+rewake                  276             205
+======================  ==============  =============
+
 4. Sequencer
 ============
 
