@@ -2,10 +2,11 @@
 * chop_meas.inc -- chop bench averages over whole periods
 * ============================================================================
 * The deck that includes this sets tz, tper and tlast and applies 0 V until
-* tz, then +20 mV for two periods and -20 mV for two periods. tz falls on a
-* ph1 start, where the ripple-reduction hold changes, so every window below
-* holds one correction. The +20 mV and -20 mV windows start one period after
-* their steps, once the update that took in the step has been made.
+* tz, then +20 mV and -20 mV, each stepped within the first period of a
+* segment of two periods. tz falls on a ph1 start, where the ripple-reduction
+* hold changes, so every window below holds one correction. The +20 mV and
+* -20 mV windows start one period after tz and tz + 2 tper, once the update
+* that took in the step has been made.
 
 bdiff vdiff 0 v=v(outp)-v(outn)
 bcm   vcmo  0 v=(v(outp)+v(outn))/2

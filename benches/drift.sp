@@ -3,8 +3,8 @@ apuchop drift -- offset drift from -40 C to 125 C
 * drift.sp -- offset drift from -40 C to 125 C
 * ============================================================================
 * Both temperatures run in one deck, so a mismatch sample keeps its draw. The
-* offset is the average of the last whole period, which starts 2.5 us after
-* the clock. The unchopped offset, from the ripple of that period, is printed
+* offset is the average of the period from 7.5 to 12.5 us, which starts 5 us
+* after the clock on a ph1 start, where the ripple-reduction hold changes. The unchopped offset, from the ripple of that period, is printed
 * as well and follows the same draw at both ends. An average over a window
 * past the end of a run cut short reads zero, so each offset also takes the
 * last value, which fails there.
@@ -31,12 +31,12 @@ option reltol=1e-4
 * Cold
 * ----------------------------------------------------------------------------
 option temp=-40
-tran 2n 10u
+tran 2n 12.5u
 let vdiff = v(outp) - v(outn)
-meas tran vcold avg vdiff from=5u to=10u
-meas tran low  avg vdiff from=5u   to=7.5u
-meas tran high avg vdiff from=7.5u to=10u
-meas tran endcold find vdiff at=9.99u
+meas tran vcold avg vdiff from=7.5u to=12.5u
+meas tran low  avg vdiff from=7.5u to=10u
+meas tran high avg vdiff from=10u  to=12.5u
+meas tran endcold find vdiff at=12.49u
 let offset_cold_uv = 1e6 * vcold / 19.96 + 0 * endcold
 let raw_cold_uv    = 1e6 * (high - low) / 2 / 21
 echo "offset_cold_uv = $&offset_cold_uv"
@@ -47,12 +47,12 @@ set cold = $&offset_cold_uv
 * Hot
 * ----------------------------------------------------------------------------
 option temp=125
-tran 2n 10u
+tran 2n 12.5u
 let vdiff = v(outp) - v(outn)
-meas tran vhot  avg vdiff from=5u to=10u
-meas tran low  avg vdiff from=5u   to=7.5u
-meas tran high avg vdiff from=7.5u to=10u
-meas tran endhot find vdiff at=9.99u
+meas tran vhot  avg vdiff from=7.5u to=12.5u
+meas tran low  avg vdiff from=7.5u to=10u
+meas tran high avg vdiff from=10u  to=12.5u
+meas tran endhot find vdiff at=12.49u
 let offset_hot_uv = 1e6 * vhot / 19.96 + 0 * endhot
 let raw_hot_uv    = 1e6 * (high - low) / 2 / 21
 echo "offset_hot_uv = $&offset_hot_uv"

@@ -17,7 +17,7 @@ FIGURE = re.compile(r"^(\w+)\s*=\s*(\S+)", re.M)
 # ----------------------------------------------------------------------------
 # Helpers
 # ----------------------------------------------------------------------------
-def run_case(tmp_path, common=None, difference=None, text=None):
+def run_case(tmp_path, common=None, difference=None, text=None, spike=None):
     """Run the case deck with its level lines replaced, return the figures."""
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice is not installed, so the measurements cannot run")
@@ -29,6 +29,9 @@ def run_case(tmp_path, common=None, difference=None, text=None):
     if difference is not None:
         text = replace(text, r"^\.param dz=.*$",
                        ".param dz={}  dp={}  dm={}".format(*difference))
+    if spike is not None:
+        text = replace(text, r"^\.param spike_at=.*$",
+                       ".param spike_at={}  spike_v={}".format(*spike))
 
     deck = tmp_path / "chop_meas_case.sp"
     deck.write_text(text)
@@ -91,17 +94,38 @@ def test_worst_segment(tmp_path, common, worst):
 
 
 # ----------------------------------------------------------------------------
+# Ripple: half the square wave, or a spike late in either half
+# ----------------------------------------------------------------------------
+def test_known_ripple(tmp_path):
+    figures = run_case(tmp_path)
+    # each output carries +/-0.5 mV in opposite senses, so the difference +/-1 mV
+    assert figures["ripple_uv"] == pytest.approx(1.0e-3 / 19.95 * 1e6, rel=1e-3)
+
+
+@pytest.mark.parametrize("spike, deviation", [
+    (("3.35u", 0.4e-3), 1.4e-3),    # late in the first half, upwards
+    (("3.85u", 0.4e-3), 1.0e-3),    # late in the second half, towards the average
+    (("3.85u", -0.4e-3), 1.4e-3),   # late in the second half, downwards
+    (("3.35u", -0.4e-3), 1.0e-3),   # late in the first half, towards the average
+    (("3.05u", 0.8e-3), 1.0e-3),    # early in the first half, outside the window
+])
+def test_ripple_takes_the_late_extreme(tmp_path, spike, deviation):
+    figures = run_case(tmp_path, spike=spike)
+    assert figures["ripple_uv"] == pytest.approx(deviation / 19.95 * 1e6, rel=0.02)
+
+
+# ----------------------------------------------------------------------------
 # Broken inputs
 # ----------------------------------------------------------------------------
 def test_run_cut_short_fails(tmp_path):
-    text = replace(CASE.read_text(), r"^\.tran .*$", ".tran 5n {2*tseg}")
+    text = replace(CASE.read_text(), r"^\.tran .*$", ".tran 5n {tz+3*tper}")
     figures = run_case(tmp_path, text=text)
-    for name in ("gain", "offset_uv", "vocm_v"):
+    for name in ("gain", "offset_uv", "vocm_v", "ripple_uv"):
         assert figures.get(name) == "failed", name
 
 
 def test_missing_output_fails(tmp_path):
     text = replace(CASE.read_text(), r"^eoutn .*$", "")
     figures = run_case(tmp_path, text=text)
-    for name in ("gain", "offset_uv", "vocm_v"):
+    for name in ("gain", "offset_uv", "vocm_v", "ripple_uv"):
         assert not isinstance(figures.get(name), float), name

@@ -10,7 +10,7 @@
 * ----------------------------------------------------------------------------
 * Chopper clock and the step, 100 ns edges
 * ----------------------------------------------------------------------------
-vclk  clkg 0    pulse(0 {dvdd} 0 1n 1n {tper/2-1n} {tper})
+vclk  clkg 0    pulse(0 {dvdd} {tper/2} 1n 1n {tper/2-1n} {tper})
 rclk  clkg clks 1k
 cclk  clks 0    1p
 vip   ip0  0    pwl(0 {vicm} {tstep} {vicm} {tstep+100n} {vicm+0.01})
