@@ -127,6 +127,19 @@ static-cascode: build
 	    --samples 0 -j 3 --out build/signoff/static-pcas-shift; \
 	} 2>&1 | tee runs/static_cascode.log
 
+# The ripple row at ss_cold and ff_hot: the chop bench with the loop settled,
+# 10 samples, both common modes, at the corners' own supplies.
+.PHONY: ripple-corners
+ripple-corners: build
+	@mkdir -p runs
+	@for point in ss_cold:3.0 ff_hot:3.6; do \
+	    corner=$${point%:*}; supply=$${point#*:}; \
+	    echo "== chop, $$corner at $$supply V, 10 samples, loop settled"; \
+	    signoff sim signoff/apuchop.toml chop --corner $$corner --samples 10 \
+	        --at vdd=$$supply --at duty=0.5 --at tz=37.5u -j 6 \
+	        --out build/signoff/ripple-corners-$$corner; \
+	done 2>&1 | tee runs/ripple_corners.log
+
 # 30-sample chop run at tt, both common modes, and its summary. It runs the
 # core's schematic, which takes half the time of the extracted core.
 .PHONY: mismatch30

@@ -10,12 +10,15 @@ apuchop chain -- whole circuit reads a 20 mV drop
 .include benches/top_rig.inc
 
 .param trel={tper/2+10n}
-vpd pds 0 pwl(0 {dvdd} {trel} {dvdd} {trel+1n} 0)
+* pd is rounded like the clock, so the kit buffer sees no sharp corner
+vpd pdg 0 pwl(0 {dvdd} {trel} {dvdd} {trel+1n} 0)
+rpd pdg pds 1k
+cpd pds 0 1p
 
 .control
 optran 0 0 0 2n 10u 5u
 save v(outp) v(outn) v(pd) v(xdut.out_rst) v(vcmr) v(vcm) i(vavdd) i(vdvdd)
-tran 2n 37.51u
+tran 2n 37.51u 0 10n
 let vout = v(outp) - v(outn)
 let vocm = (v(outp) + v(outn)) / 2
 let ivcm = (v(vcmr) - v(vcm)) / 1k

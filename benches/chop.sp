@@ -49,6 +49,7 @@ vin in0 0 pwl(0 {vicm} {tz+tstep} {vicm} {tz+tstep+100n} {vicm-0.01}
 .control
 optran 0 0 0 2n 10u 5u
 run
+wrdata chop.txt v(vdiff)
 * stop here, or batch mode runs the analysis a second time
 quit
 .endc

@@ -31,7 +31,7 @@ option reltol=1e-4
 * Cold
 * ----------------------------------------------------------------------------
 option temp=-40
-tran 2n 12.5u
+tran 2n 12.5u 0 10n
 let vdiff = v(outp) - v(outn)
 meas tran vcold avg vdiff from=7.5u to=12.5u
 meas tran low  avg vdiff from=7.5u to=10u
@@ -47,7 +47,7 @@ set cold = $&offset_cold_uv
 * Hot
 * ----------------------------------------------------------------------------
 option temp=125
-tran 2n 12.5u
+tran 2n 12.5u 0 10n
 let vdiff = v(outp) - v(outn)
 meas tran vhot  avg vdiff from=7.5u to=12.5u
 meas tran low  avg vdiff from=7.5u to=10u

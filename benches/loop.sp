@@ -51,7 +51,7 @@ xcln   outn 0 cap_cmim w=36.5u l=36.5u
 
 * With the clock held, the ripple-reduction loop never updates its hold, so
 * it loads the outputs with its sampling capacitors and nothing else.
-xrrl   outp outn ia ib ph1 ph2 c1 c1b c2 c2b clk_h clk_hb rst rstb vbp vbpc vbn
+xrrl   outp outn ia ib ph1 ph2 c1 c1b c2 c2b clk_h clk_hb rst rstb ben vbp vbpc vbn
 + vbnc vbnf avdd 0 apuchop_rrl
 
 .options method=gear maxord=2 reltol=5e-4

@@ -57,7 +57,7 @@ vsqn  sqn0 0 pulse({0.85+ampl/2} {0.85-ampl/2} 2.5u 20n 20n {tper/2-20n} {tper})
 rsqp  sqp0 sqp 100
 rsqn  sqn0 sqn 100
 
-xrrl  sqp sqn ia ib ph1 ph2 c1 c1b c2 c2b clk_h clk_hb rst rstb vbp vbpc vbn vbnc
+xrrl  sqp sqn ia ib ph1 ph2 c1 c1b c2 c2b clk_h clk_hb rst rstb ben vbp vbpc vbn vbnc
 + vbnf avdd 0 apuchop_rrl
 
 * ----------------------------------------------------------------------------

@@ -27,7 +27,11 @@ rsn in0 inn 20
 * ----------------------------------------------------------------------------
 * clk and pd from kit buffers on their own dvdd copy
 * ----------------------------------------------------------------------------
-vclk  clks 0 pulse(0 {dvdd} 0 1n 1n {tper/2-1n} {tper})
+* The generator is rounded by 1 kOhm and 1 pF, as in the chop deck, so the
+* kit buffer sees no sharp corner at the 10 ns step bound.
+vclk  clkg 0 pulse(0 {dvdd} 0 1n 1n {tper/2-1n} {tper})
+rclk  clkg clks 1k
+cclk  clks 0 1p
 xbclk clk clks drv 0 sg13g2_buf_1
 xbpd  pd  pds  drv 0 sg13g2_buf_1
 

@@ -1039,7 +1039,7 @@ where a bench exists, and no release is cut while one stands.
 
 .. end datasheet-pending
 
-The runs outside CI are listed in the design review, section 4. Of these,
+The runs outside CI are listed in the design review, section 5. Of these,
 one sample of the ten-sample run at ss_cold (``make mismatch-corners``)
 stopped on a simulator time-step error, and its cause was not traced. The
 noise row is an estimate from ``.noise`` and not a measurement of the

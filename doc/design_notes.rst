@@ -446,3 +446,102 @@ the search stopped on a point outside the waveform. The model bench first
 worked round it by starting the search a little later. The window start is
 now held at time[0] in the shared wake search itself, with a test on a
 waveform that starts at 5 ns, and the model bench calls it directly.
+
+6. Ripple-reduction loop
+========================
+
+The loop (``spice/rrl.spice``, Gm4 in ``spice/stage1.spice``) was brought up
+with its block bench ``rrl`` and the chop bench at tt. Figures are scratch
+runs of ``signoff sim``, with the core extracted from its layout unless the
+note says schematic.
+
+6.1 Local cell and node names
+-----------------------------
+
+The first netlist defined local inverter and NAND cells under the clock
+generator's names, and ngspice kept one definition of each, so the loop's
+gates took the generator's parameters and the run stopped. They are now
+rrl_inv, rrl_nand2 and rrl_nor3. A second run held Gm3's folding node fb at
+avdd, because the same name also served a NAND output of the control logic.
+That output was renamed.
+
+6.2 Loop twice as fast as planned
+---------------------------------
+
+With Gm3 at 0.8 uA/V and 8 pF of integrator and hold, the block bench read a
+per-period fraction of 0.97 at tt (schematic). Longer input devices (1 um by
+40 um at 0.1 uA) and a 5.8 pF hold bring it to 0.46 at tt, 0.39 at ss_cold
+and 0.53 at ff_hot.
+
+6.3 Hold common mode after power-up
+-----------------------------------
+
+With the hold capacitors on vss, the hold started at 0 V after power-up, and
+the integrator's common-mode loop, whose branches carried 0.4 uA, needed
+about 25 us to bring 8 pF to vbp. Until then the Gm4 tail sat in triode. The
+hold capacitors were then returned to avdd, which starts the hold at no
+difference and leaves the tail saturated. The transfers then merged a hold
+1.2 V above the integrator, and that common-mode step came back as a
+difference: mismatch sample 1 at tt settled with 11 mV between its
+half-period levels, where it had started with 11 mV. With the capacitors on
+vbp instead, the hold started at the integrator's common mode, but in
+power-down vbp and the hold went to avdd, which left the transfer pMOS at
+zero bias (next note). The hold capacitors are now on vss again, and a
+power-on flag (pq, which starts high because its capacitor sits on avdd and
+falls at the first update) ties the hold to vbp through two long pMOS while
+the bias is on. The first wake so starts the hold at vbp with no difference,
+and later wakes keep its charge.
+
+6.7 Hold drift in power-down
+----------------------------
+
+The bench ``hold`` sets the hold about 75 mV apart with the loop's own
+updates, stops the clock, turns the bias off with the output reset on, and
+reads the drift over 15 us at ff_hot. With the hold capacitors on vbp, the
+hold followed vbp to avdd in power-down, where the transfer pMOS were barely
+off (gate at avdd, source a few tens of mV below) and their subthreshold
+current depended exponentially on the hold's difference: 58 mV/ms of hold,
+5.2 mV/ms at the input. With the capacitors on vss the hold stays near 2.2 V,
+about 1.4 V below the transfer pMOS gates, and the drift fell to 0.9 to
+1.5 mV/ms of hold, 82 to 138 uV/ms at the input, against 5 uV/ms. Both hold
+nodes then fall by about 0.2 mV/us, and the difference follows from the
+voltage dependence of that leakage. HOLD_FINDING
+
+6.4 Gm3 offset through its folding branch
+-----------------------------------------
+
+With plain sinks and short loads, three mismatch samples at tt settled with
+186 to 242 uV of ripple at the input. Gm3's own offset is chopped inside its
+folded cascode, but the threshold mismatch of its folding and pMOS cascodes,
+which sit outside the choppers, moves a chopped node and comes back through
+that node's conductance unchopped. Gm3 has only 0.45 uA/V, so the sinks' and
+loads' conductance (about 0.2 uA/V) passed most of a cascode's mismatch to
+the integrator, the case that section 1 of the plan works out for stage 1.
+The sinks are now cascoded and the loads 10 um long, and the same samples
+settle at 2 to 40 uV.
+
+6.5 Signal steps reach the loop
+-------------------------------
+
+The loop compares the live output with the level held from the other half,
+so a step of the input is taken in for the rest of its half period. The chop
+bench's first layout stepped the input at half-period starts and averaged the
++20 mV segment over a period that held a hold update, and the gain read
+19.63 at tt. Its windows now start on ph1 starts, one period after each step,
+so each holds one correction. A step at a half-period start still moved the
+correction by about 2 mV, and the settling of the first edge in the window
+read the gain 0.5 % low (19.86). The steps now come 1 us before a ph2 start,
+about a third of a half period, near the average over step times, and the
+gain reads 19.96 to 19.98. The step response itself is not changed by this,
+and it is a finding of the review of the loop (case L1 of the design review).
+
+6.6 Step bound of the long decks
+--------------------------------
+
+The chop deck runs 57.5 us with the loop settling in its zero segment. With a
+10 ns step bound in place of 2 ns, one run at tt took 95 s in place of 161 s
+and read the same figures within 4 nV (offset -0.0102 against -0.0116 uV,
+gain and output common mode to five digits). A 25 ns bound saved only 11 s
+more. The clock generator of the deck is rounded by 1 kOhm and 1 pF, which
+cured the step stop of section 3.7, and the chain, rewake and drift decks now
+take the same rounding and bound.

@@ -247,7 +247,93 @@ core extracted from its layout and every other block on its schematic.
      - Own rows ``seq_sleep``, ``seq_e0`` and ``seq_steps`` at the three
        corners: asleep 0.016 to 0.42 uA (most at ff_hot), E0 7.49 us after pd falls, no step off its time.
 
-4. Runs outside CI
+4. Review of the drawn core and of the ripple-reduction loop
+==========================================================
+
+A second review took the design with every locked row met on the extracted
+core (R1 to R4) and the plan for the ripple-reduction loop, the second gain
+range and the clock-loss monitor before any of it was designed (P1 to P7).
+The table below covers R1 and the plan findings that bear on the loop, and
+the cases found while the loop was built (L1 and L2). R2 to R4, P1, P4 and
+P7 belong to the clock-loss monitor, the edge glitch, the sampling settle and
+the gain-100 range, which are not built yet and are listed in
+signoff/pending. Figures name their run, core extracted and the other blocks
+on their schematics.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 8 26 34
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, result
+   * - R1
+     - The chopped raw offset leaves a square wave of 21 times it on the
+       outputs: 40.5 mV between the half-period levels at tt, vicm 1.1 V, for
+       a sample with 0.96 mV of raw offset. An ADC sampling at any instant
+       sees about 1 mV at the input.
+     - serious
+     - Ripple-reduction loop (``spice/rrl.spice``, Gm4 in stage 1): two
+       sampling pairs, Gm3 chopped inside its folded cascode, an integrator
+       and a hold copied in the CH1 gap before each ph1.
+     - RIPPLE_R1
+   * - P2
+     - A continuous-time loop takes in every step of the signal and pushes
+       the wake past 20 us.
+     - serious
+     - Discrete-time loop: Gm3 compares the live output with the level held
+       from the other half period, so a constant output cancels. The loop is
+       frozen from power-up until one whole period after the output reset
+       opens, so the reset release does not reach it.
+     - WAKE_P2
+   * - P3
+     - A converging loop moves the one-period average of the output.
+     - serious
+     - The hold changes only in the gap before ph1, so the correction is
+       constant over every period that starts on a ph1 start. The chop,
+       drift and model decks read their averages over such periods.
+     - P3_RUNS
+   * - P5
+     - Gm3's offset, demodulated by a chopper after it, leaves a triangle
+       that a half-period difference cannot see.
+     - serious
+     - Gm3's output is chopped at the low-impedance nodes of its folded
+       cascode at each half period, so its offset cancels within every
+       period and the hold sees none of it. Its sinks are cascoded and its
+       loads long, so the cascodes' mismatch does not come back unchopped
+       (design notes 6.4). The ripple row takes the largest distance from the
+       one-period average.
+     - P5_RUNS
+   * - P6
+     - 1 ms of simulated sleep and 40 corner mismatch runs would take CI to
+       about 90 minutes.
+     - moderate
+     - The hold's drift is read from 15 us of power-down with the hold set
+       80 mV apart, and converted by the correction that hold makes after
+       the wake, in one short deck. The corner ripple runs are the make
+       target ``ripple-corners``.
+     - P6_RUNS
+   * - L1
+     - The loop compares levels on both sides of a signal step. A full-scale
+       step at a half-period start moves the correction by about 2 mV at the
+       input, and the ripple after it decays with the per-period fraction.
+     - moderate
+     - Not mended. The chop bench steps 1 us before a ph2 start, near the
+       average over step times, and reads its windows one period after each
+       step (design notes 6.5).
+     - L1_RUNS
+   * - L2
+     - The wake is read from sliding one-period averages. A hold update
+       inside such a window moves it by up to half of 21 times the update,
+       so a sample whose loop still converges after ready can read a late
+       wake.
+     - moderate
+     - The loop's first update comes at E0 + 2T, with ready.
+     - L2_RUNS
+
+5. Runs outside CI
 ==================
 
 The runs below are make targets whose logs are committed in runs/. Misses are

@@ -35,7 +35,7 @@ xst2   o1p o1n outp outn vcm rst rstb ben vbn avdd vss apuchop_stage2
 * ----------------------------------------------------------------------------
 * Ripple-reduction loop
 * ----------------------------------------------------------------------------
-xrrl   outp outn ia ib ph1 ph2 c1 c1b c2 c2b clk_h clk_hb rst rstb vbp vbpc vbn
+xrrl   outp outn ia ib ph1 ph2 c1 c1b c2 c2b clk_h clk_hb rst rstb ben vbp vbpc vbn
 + vbnc vbnf avdd vss apuchop_rrl
 
 * wire loads on the long bias and phase nets

@@ -10,7 +10,7 @@
 * before ph1, so Gm4 sees a correction that is constant over every period.
 
 .subckt apuchop_rrl outp outn ia ib ph1 ph2 c1 c1b c2 c2b clk_h clk_hb rst rstb
-+ vbp vbpc vbn vbnc vbnf avdd vss
++ ben vbp vbpc vbn vbnc vbnf avdd vss
 
 * ----------------------------------------------------------------------------
 * Local cells
@@ -40,11 +40,11 @@ xp_c y  c s2   avdd sg13_hv_pmos w=6u l=0.4u  ng=1
 * Freeze and transfer
 * ----------------------------------------------------------------------------
 * rst is sampled in the CH1 gap before each ph1 (m) and passed on in the gap
-* before ph2 (m2). The integrator is cleared and Gm3 sees zero while rst or m
-* is high, so after the output reset opens (at a ph2 start) it first
-* integrates the whole next period. The hold takes it in the gap before the
-* ph1 after that, when m2 has fallen too. m and m2 start high because their
-* capacitors sit on avdd, and a stopped clock leaves the hold untouched.
+* before ph2 (m2). Gm3 sees zero while rst or m is high, so after the output
+* reset opens (at a ph2 start) the loop first integrates the whole next
+* period, and the hold takes it in the gap before the ph1 after that, when m2
+* has fallen too. m and m2 start high because their capacitors sit on avdd,
+* and a stopped clock leaves the hold untouched.
 xgap1  clk_hb ph1  ph2  gap1 avdd vss rrl_nor3
 xgap1b gap1   gap1b          avdd vss rrl_inv
 xgap2  clk_h  ph1  ph2  gap2 avdd vss rrl_nor3
@@ -65,7 +65,22 @@ xfrzb  frz    frzb           avdd vss rrl_inv
 xfrz2  rstb   m2b   frz2     avdd vss rrl_nand2              $ rst or m2
 xfrz2b frz2   frz2b          avdd vss rrl_inv
 xtrn   gap1   frz2b trb      avdd vss rrl_nand2
-xtrp   trb    tr             avdd vss rrl_inv
+
+* Power-on flag: pq starts high, as its capacitor sits on avdd, and falls
+* at the first update. Until then, with the bias on, the hold is tied to vbp,
+* so it starts with no difference at the integrator's common mode. Later
+* wakes keep the hold's charge.
+xpq    avdd   pqb   pq       avdd vss rrl_nand2
+xpqb   trb    pq    pqb      avdd vss rrl_nand2
+xcpq   pq     avdd  cap_cmim w=4u l=4u
+xcpqb  pqb    vss   cap_cmim w=4u l=4u
+xpre   pq     ben   preb     avdd vss rrl_nand2
+
+* While frozen with the bias on, the integrator is tied to the hold, so it
+* takes the held correction and the first update after a wake adds to it.
+xfzb   frz    ben   fzb      avdd vss rrl_nand2
+xtg    trb    fzb   tg       avdd vss rrl_nand2
+xtgb   tg     tgb            avdd vss rrl_inv
 
 * read switch gates
 xrdx1  ph2    frzb  rdxb     avdd vss rrl_nand2
@@ -152,16 +167,16 @@ xdref  cmc3   cmc3 avdd avdd sg13_hv_pmos w=4u l=10u ng=1   $ mirrored 1:1 by th
 * ----------------------------------------------------------------------------
 xcip   ip     vss  cap_cmim w=36.5u l=36.5u                   $ 2 pF
 xcin   in     vss  cap_cmim w=36.5u l=36.5u
-xclrn  ip     frz  in   vss  sg13_hv_nmos w=1u l=0.45u ng=1
-xclrp  ip     frzb in   avdd sg13_hv_pmos w=2u l=0.4u  ng=1
-xtrpn  ip     tr   ia   vss  sg13_hv_nmos w=4u l=0.45u ng=1   $ settles in the 10 ns gap
-xtrpp  ip     trb  ia   avdd sg13_hv_pmos w=8u l=0.4u  ng=1
-xtrnn  in     tr   ib   vss  sg13_hv_nmos w=4u l=0.45u ng=1
-xtrnp  in     trb  ib   avdd sg13_hv_pmos w=8u l=0.4u  ng=1
-* The hold capacitors return to vbp, so from power-up the hold starts with
-* no difference at the integrator's common mode. Any common-mode step at a
-* transfer would come back as a difference through the capacitors' mismatch.
-xcha   ia     vbp  cap_cmim w=62u l=62u                       $ 5.8 pF, sets the loop gain with Gm3 and Gm4
-xchb   ib     vbp  cap_cmim w=62u l=62u
+xtrpn  ip     tg   ia   vss  sg13_hv_nmos w=4u l=0.45u ng=1   $ settles in the 10 ns gap
+xtrpp  ip     tgb  ia   avdd sg13_hv_pmos w=8u l=0.4u  ng=1
+xtrnn  in     tg   ib   vss  sg13_hv_nmos w=4u l=0.45u ng=1
+xtrnp  in     tgb  ib   avdd sg13_hv_pmos w=8u l=0.4u  ng=1
+* The hold keeps its level in power-down, so the transfer pMOS stay more
+* than 1 V off there. After power-up it is held at vbp until the first
+* update (see below).
+xcha   ia     vss  cap_cmim w=58.5u l=58.5u                   $ 5.1 pF, sets the loop gain with Gm3 and Gm4
+xchb   ib     vss  cap_cmim w=58.5u l=58.5u
+xprea  ia     preb vbp  avdd sg13_hv_pmos w=1u l=4u  ng=1    $ long: off at Vgs = 0 in power-down, where vbp is at avdd
+xpreb  ib     preb vbp  avdd sg13_hv_pmos w=1u l=4u  ng=1
 
 .ends apuchop_rrl
