@@ -79,6 +79,8 @@ module apuchop_analog_model (
     real tstart_us;     // bias_en to bias current settled
     real vout_min_v;    // output stage swing, each output
     real vout_max_v;
+    real raw_offset_uv; // first stage offset before chopping, ph1 sign
+    real rrl_fraction;  // share of the remaining offset removed per update
 
     function automatic real required(input string name);
         real value;
@@ -94,6 +96,7 @@ module apuchop_analog_model (
     real wn;            // closed-loop natural frequency, rad/s
     real zeta;          // closed-loop damping
     real bandwidth_mhz; // closed-loop -3 dB frequency
+    real raw_gain;      // first stage input to output, the noise gain
     real phi11, phi12, phi21, phi22;
 
     // Closed loop from the loop gain. With beta = (R1 + Rs) / (R1 + Rs + R2)
@@ -105,6 +108,10 @@ module apuchop_analog_model (
     // gives p2 = wc tan(pm), and |T(j wc)| = 1 gives K = wc sqrt(1 + (wc/p2)^2).
     // The closed loop T / (1 + T) is then the pole pair
     //   wn = sqrt(K p2),  zeta = p2 / (2 wn).
+    //
+    // An offset at the first stage's input sees the noise gain instead,
+    //   raw_gain = (R1 + Rs + R2) / (R1 + Rs) * T0 / (1 + T0),
+    // 20.96 at tt, about one more than the gain.
     //
     // Its -3 dB frequency is
     //   f3 = wn / 2pi * sqrt(1 - 2 zeta^2 + sqrt((1 - 2 zeta^2)^2 + 1)).
@@ -120,6 +127,7 @@ module apuchop_analog_model (
         r2_ohm    = gain_ratio * r1_ohm;
         loop_gain = 10.0 ** (loop_gain_db / 20.0);
         gain      = r2_ohm / (r1_ohm + rs_ohm) * loop_gain / (1.0 + loop_gain);
+        raw_gain  = (r1_ohm + rs_ohm + r2_ohm) / (r1_ohm + rs_ohm) * loop_gain / (1.0 + loop_gain);
 
         wc   = 2.0 * PI * fc_mhz * 1e6;
         p2   = wc * $tan(pm_deg * PI / 180.0);
@@ -154,24 +162,28 @@ module apuchop_analog_model (
     endtask
 
     initial begin
-        gain_ratio   = required("gain_ratio");
-        r1_ohm       = required("r1_ohm");
-        rs_ohm       = required("rs_ohm");
-        loop_gain_db = required("loop_gain_db");
-        fc_mhz       = required("fc_mhz");
-        pm_deg       = required("pm_deg");
-        offset_uv    = required("offset_uv");
-        iactive_ua   = required("iactive_ua");
-        ireset_ua    = required("ireset_ua");
-        ipd_ua       = required("ipd_ua");
-        tstart_us    = required("tstart_us");
-        vout_min_v   = required("vout_min_v");
-        vout_max_v   = required("vout_max_v");
+        gain_ratio    = required("gain_ratio");
+        r1_ohm        = required("r1_ohm");
+        rs_ohm        = required("rs_ohm");
+        loop_gain_db  = required("loop_gain_db");
+        fc_mhz        = required("fc_mhz");
+        pm_deg        = required("pm_deg");
+        offset_uv     = required("offset_uv");
+        iactive_ua    = required("iactive_ua");
+        ireset_ua     = required("ireset_ua");
+        ipd_ua        = required("ipd_ua");
+        tstart_us     = required("tstart_us");
+        vout_min_v    = required("vout_min_v");
+        vout_max_v    = required("vout_max_v");
+        raw_offset_uv = required("raw_offset_uv");
+        rrl_fraction  = required("rrl_fraction");
         if (gain_ratio <= 0.0 || r1_ohm <= 0.0 || rs_ohm < 0.0 || fc_mhz <= 0.0
-            || pm_deg <= 0.0 || pm_deg >= 90.0 || tstart_us < 0.0 || vout_max_v <= vout_min_v)
+            || pm_deg <= 0.0 || pm_deg >= 90.0 || tstart_us < 0.0 || vout_max_v <= vout_min_v
+            || rrl_fraction < 0.0 || rrl_fraction > 1.0)
             $fatal(1, "apuchop_model: parameter out of range");
         derive();
         $display("apuchop_model: gain = %.9g", gain);
+        $display("apuchop_model: raw_gain = %.9g", raw_gain);
         $display("apuchop_model: wn_rad_s = %.9g", wn);
         $display("apuchop_model: zeta = %.9g", zeta);
         $display("apuchop_model: bandwidth_mhz = %.9g", bandwidth_mhz);
@@ -225,11 +237,64 @@ module apuchop_analog_model (
     end
 
     // ------------------------------------------------------------------------
+    // Ripple-reduction loop
+    // ------------------------------------------------------------------------
+    // Output chopping turns the raw offset r into a square wave of
+    // +raw_gain (r - c) in ph1 (chop_clk high) and -raw_gain (r - c) in ph2,
+    // where c is the loop's correction, so a whole-period average holds none
+    // of it. c changes only at a ph1 start. With x the output at the end of
+    // ph1 and y at the end of ph2, the update at the end of each period is
+    //   c <- c + k (x - y) / (2 raw_gain),
+    // so a constant output cancels and a steady square wave gives
+    // c <- c + k (r - c).
+    //
+    // The loop is frozen from power-up and while out_rst is high. A ph1 start
+    // samples out_rst (frozen), the next ph2 start passes it on
+    // (frozen_late), and an update needs frozen_late and out_rst low, so after
+    // the reset opens at a ph2 start the first update comes a whole period
+    // later.
+    //
+    // Left out: the square wave is added without the closed loop's settling
+    // at each edge, a step is taken in through the settled levels alone, and
+    // the first update after a wake keeps the whole correction, while the
+    // schematic shares the hold with its cleared integrator. The residual
+    // that the loop cannot null (Gm3 offset, switch charge) is not modelled.
+    real  correction_uv = 0.0;
+    logic frozen        = 1'b1;
+    logic frozen_late   = 1'b1;
+    real  level_ph1     = 0.0;
+    real  level_ph2     = 0.0;
+
+    // Differential pin output in the given half
+    function automatic real level(input logic phase);
+        real swing;
+        if (!bias_en || out_rst !== 1'b0 || !bias_on)
+            return 0.0;
+        swing = raw_gain * (raw_offset_uv - correction_uv) * 1e-6;
+        return clip(vout + (phase ? swing : -swing));
+    endfunction
+
+    always @(negedge chop_clk) begin
+        level_ph1   = level(1'b1);
+        frozen_late = frozen;
+    end
+
+    always @(posedge chop_clk) begin
+        level_ph2 = level(1'b0);
+        if (bias_en && out_rst === 1'b0 && !frozen_late)
+            correction_uv = correction_uv
+                + rrl_fraction * 1e6 * (level_ph1 - level_ph2) / (2.0 * raw_gain);
+        frozen = out_rst !== 1'b0;
+    end
+
+    // ------------------------------------------------------------------------
     // Pins
     // ------------------------------------------------------------------------
     // In power-down both output devices are off and nothing but the feedback
     // network holds the outputs, so outp follows inn and outn follows inp.
-    always @* begin
+    always @* begin : pins
+        real swing;
+        swing = (chop_clk ? 1.0 : -1.0) * raw_gain * (raw_offset_uv - correction_uv) * 1e-6;
         if (!bias_en) begin
             voutp      = vinn;
             voutn      = vinp;
@@ -239,8 +304,8 @@ module apuchop_analog_model (
             voutn      = vcm;
             isupply_ua = bias_on ? ireset_ua : ipd_ua;
         end else begin
-            voutp      = vcm + vout / 2.0;
-            voutn      = vcm - vout / 2.0;
+            voutp      = vcm + clip(vout + (bias_on ? swing : 0.0)) / 2.0;
+            voutn      = vcm - clip(vout + (bias_on ? swing : 0.0)) / 2.0;
             isupply_ua = bias_on ? iactive_ua : ipd_ua;
         end
     end

@@ -113,6 +113,32 @@ def test_wake_never_settled_fails():
         measure.wake(time, values, 2.51e-6, PERIOD)
 
 
+def held_square(level, swing, stop, step=10e-9):
+    """Mid-step samples of a square wave of whole periods, first half high."""
+    time = [(index + 0.5) * step for index in range(int(round(stop / step)))]
+    return time, [level + (swing if instant % PERIOD < PERIOD / 2 else -swing) for instant in time]
+
+
+def test_held_average_of_whole_periods_is_the_level():
+    time, values = held_square(0.25, 0.05, 20e-6)
+    assert measure.held_average(time, values, 5e-6, 15e-6) == pytest.approx(0.25, abs=1e-12)
+    assert measure.held_average(time, values, 5e-6, 7.5e-6) == pytest.approx(0.3, abs=1e-12)
+
+
+def test_held_average_keeps_each_step_whole():
+    # Interpolation across the edge at the window's end reads the next half in
+    time, values = held_square(0.0, 1.0, 20e-6)
+    assert measure.held_average(time, values, 7.5e-6, 10e-6) == pytest.approx(-1.0)
+    assert measure.window_average(time, values, 7.5e-6, 10e-6) != pytest.approx(-1.0, abs=1e-4)
+
+
+@pytest.mark.parametrize("start, stop", [(15e-6, 25e-6), (-1e-6, 5e-6), (5e-6, 5e-6), (6e-6, 5e-6)])
+def test_held_average_outside_the_record_fails(start, stop):
+    time, values = held_square(0.0, 1.0, 20e-6)
+    with pytest.raises(measure.MeasureError):
+        measure.held_average(time, values, start, stop)
+
+
 def test_agreement_sign_and_order():
     assert measure.agreement_pct(0.402, 0.400) == pytest.approx(0.5)
     assert measure.agreement_pct(0.400, 0.402) == pytest.approx(-0.497512, rel=1e-5)
@@ -168,6 +194,7 @@ BLOCKS = {
     "loop_gain_db": 200.0, "fc_mhz": 0.9, "pm_deg": 75.0, "vzero_uv": 199.6,
     "iactive_ua": 619.0, "ireset_ua": 416.0, "ipd_ua": 0.5, "tstart_us": 0.2,
     "outp_max_v": 3.2, "outn_max_v": 3.1, "outp_min_v": 0.02, "outn_min_v": 0.01,
+    "vstatic_v": 0.021, "rrl_fraction": 0.46,
 }
 
 
@@ -381,3 +408,23 @@ def test_intervals_name_sleep_wake_read():
     names = [(state, first, last) for state, first, last in records.intervals(time, pd, ready)]
     assert names == [("sleep", 0, 1), ("wake", 2, 2), ("read", 3, 4), ("sleep", 5, 6)]
     assert math.isclose(time[names[2][1]], 3)
+
+
+def test_sweep_points_average_out_a_changing_square_wave():
+    # Each level holds 10 us from 25 us, and the ripple changes its amplitude
+    # at every period start, as the loop's correction does
+    time = [(index + 0.5) * 10e-9 for index in range(4500)]
+    vin = [-0.01 if instant < 35e-6 else 0.01 for instant in time]
+    vout = []
+    for instant, level in zip(time, vin):
+        swing = 0.05 / (1 + int(instant // PERIOD))
+        vout.append(20 * level + (swing if instant % PERIOD < PERIOD / 2 else -swing))
+    points = records.sweep_points(time, vin, vout, 25e-6, 10e-6, 2)
+    assert points[0] == (pytest.approx(-0.01), pytest.approx(-0.2, abs=1e-12))
+    assert points[1] == (pytest.approx(0.01), pytest.approx(0.2, abs=1e-12))
+
+
+def test_sweep_points_past_the_record_fail():
+    time = [(index + 0.5) * 10e-9 for index in range(4000)]
+    with pytest.raises(measure.MeasureError):
+        records.sweep_points(time, [0.0] * 4000, [0.0] * 4000, 25e-6, 10e-6, 2)

@@ -22,6 +22,7 @@ TYPICAL = {
     "gain_ratio": 20.0, "r1_ohm": 10000.0, "rs_ohm": 20.0, "loop_gain_db": 100.0,
     "fc_mhz": 1.0, "pm_deg": 75.0, "offset_uv": 0.0, "iactive_ua": 619.0, "ireset_ua": 416.0,
     "ipd_ua": 0.5, "tstart_us": 0.2, "vout_min_v": 0.3, "vout_max_v": 2.9,
+    "raw_offset_uv": 0.0, "rrl_fraction": 0.46,
 }
 
 
@@ -174,3 +175,91 @@ def test_model_compiles_without_warnings(tmp_path):
                              os.path.join(ROOT, "rtl", "apuchop_seq.sv")],
                             capture_output=True, text=True)
     assert result.returncode == 0, result.stderr
+
+
+# ----------------------------------------------------------------------------
+# Ripple-reduction loop
+# ----------------------------------------------------------------------------
+
+def half_level(time, vout, end):
+    """Output over the last 100 ns of a half that ends at end."""
+    return measure.window_average(time, vout, end - 150e-9, end - 50e-9)
+
+
+def remaining(values, updates):
+    """r - c after each update."""
+    return [values["raw_offset_uv"] * (1 - values["rrl_fraction"]) ** count for count in range(updates + 1)]
+
+
+@pytest.mark.parametrize("raw", [800.0, -800.0])
+def test_square_wave_before_the_first_update(tmp_path, raw):
+    values = dict(TYPICAL, raw_offset_uv=raw, rrl_fraction=0.4)
+    time, vout = bench.model_step(ROOT, str(tmp_path), values, drop=0.0, end=7.6e-6)
+    swing = bench.raw_gain(values) * raw * 1e-6
+    assert half_level(time, vout, 2.5e-6) == pytest.approx(-swing, rel=1e-4)
+    assert half_level(time, vout, 5.0e-6) == pytest.approx(swing, rel=1e-4)
+    assert half_level(time, vout, 7.5e-6) == pytest.approx(-swing, rel=1e-4)
+
+
+def test_updates_follow_the_loop_equation(tmp_path):
+    # The clock rises at 2.5 us and the first update comes at the second
+    # rising edge, 7.5 us.
+    values = dict(TYPICAL, raw_offset_uv=1000.0, rrl_fraction=0.4)
+    time, vout = bench.model_step(ROOT, str(tmp_path), values, drop=0.0, end=25.1e-6)
+    gain = bench.raw_gain(values) * 1e-6
+    errors = remaining(values, 3)
+    for update, start in enumerate([7.5e-6, 12.5e-6, 17.5e-6], 1):
+        assert half_level(time, vout, start + PERIOD / 2) == pytest.approx(gain * errors[update], rel=1e-3)
+        assert half_level(time, vout, start + PERIOD) == pytest.approx(-gain * errors[update], rel=1e-3)
+    assert errors[2] == pytest.approx(360.0)
+
+
+def test_zero_fraction_keeps_the_square_wave(tmp_path):
+    values = dict(TYPICAL, raw_offset_uv=500.0, rrl_fraction=0.0)
+    time, vout = bench.model_step(ROOT, str(tmp_path), values, drop=0.0, end=22.6e-6)
+    assert half_level(time, vout, 22.5e-6) == pytest.approx(-bench.raw_gain(values) * 500e-6, rel=1e-4)
+
+
+def test_matched_part_has_no_ripple_after_a_settled_step(tmp_path):
+    # The step settles before the clock starts, so the loop sees no change
+    values = dict(TYPICAL, rrl_fraction=0.46)
+    time, vout = bench.model_step(ROOT, str(tmp_path), values)
+    kept = [value for instant, value in zip(time, vout) if instant >= 2.5e-6]
+    assert max(kept) - min(kept) < 1e-6
+
+
+@pytest.mark.parametrize("step_at, share", [(8e-6, 0.0), (10.5e-6, 0.5)])
+def test_step_enters_through_the_settled_levels(tmp_path, step_at, share):
+    # A step settled within ph1 (7.5 to 10 us) is in both levels and drops
+    # out. One within ph2 (10 to 12.5 us) is in y alone, so the update at
+    # 12.5 us leaves k S / 2 of ripple on the output.
+    values = dict(TYPICAL, rrl_fraction=0.4)
+    time, vout = bench.model_step(ROOT, str(tmp_path), values, end=17.6e-6, step_at=step_at)
+    final = bench.closed_loop_gain(values) * bench.VDROP
+    ripple = 0.4 * final * share
+    assert half_level(time, vout, 15e-6) == pytest.approx(final + ripple, rel=1e-4)
+    assert half_level(time, vout, 17.5e-6) == pytest.approx(final - ripple, rel=1e-4)
+
+
+def test_loop_frozen_until_two_periods_after_E0(tmp_path):
+    # pd falls at T/2 + 10 ns, so E0 is at 10 us and the reset opens at
+    # 12.5 us. The first update is at E0 + 2T.
+    values = dict(TYPICAL, raw_offset_uv=1000.0, rrl_fraction=0.5)
+    _, (time, vout, _, _, _) = bench.model_wake(ROOT, str(tmp_path), values)
+    swing = bench.raw_gain(values) * 1e-3
+    for start, error in [(15e-6, 1.0), (20e-6, 0.5)]:
+        difference = half_level(time, vout, start + PERIOD / 2) - half_level(time, vout, start + PERIOD)
+        assert difference / 2 == pytest.approx(swing * error, rel=1e-3)
+
+
+def test_raw_gain_is_the_noise_gain(tmp_path):
+    log, _ = bench.model_wake(ROOT, str(tmp_path), TYPICAL)
+    printed = measure.parse_figures(log, ["raw_gain"], prefix="apuchop_model: ")["raw_gain"]
+    assert printed == pytest.approx(bench.raw_gain(TYPICAL), rel=1e-8)
+    assert printed == pytest.approx(1 + 20 * 10000 / 10020, rel=1e-4)
+
+
+@pytest.mark.parametrize("fraction", [-0.1, 1.5])
+def test_fraction_out_of_range_stops_the_model(tmp_path, fraction):
+    with pytest.raises(bench.BenchError):
+        bench.model_step(ROOT, str(tmp_path), dict(TYPICAL, rrl_fraction=fraction))

@@ -1,5 +1,5 @@
 // ============================================================================
-// model_step_tb.sv -- model analog part on the 20 mV step
+// model_step_tb.sv -- model analog part on an input step
 // ============================================================================
 
 `timescale 1ns / 1ps
@@ -10,11 +10,11 @@ module model_step_tb;
 
     logic bias_en  = 1'b0;
     logic chop_en  = 1'b1;
-    logic chop_clk = 1'b1;
+    logic chop_clk = 1'b0;
     logic out_rst  = 1'b0;
     real  vinp, vinn, vcm, voutp, voutn, isupply_ua;
 
-    real    vicm, vdrop, tstep_ns, tedge_ns, tend_ns, tper_ns;
+    real    vicm, vdrop, tstep_ns, tedge_ns, tend_ns, tper_ns, tclock_ns;
     string  path;
     integer handle;
 
@@ -31,12 +31,13 @@ module model_step_tb;
     // Stimulus
     // ------------------------------------------------------------------------
     initial begin
-        vicm     = required("vicm");
-        vdrop    = required("vdrop");
-        tstep_ns = required("tstep_ns");
-        tedge_ns = required("tedge_ns");
-        tend_ns  = required("tend_ns");
-        tper_ns  = required("tper_ns");
+        vicm      = required("vicm");
+        vdrop     = required("vdrop");
+        tstep_ns  = required("tstep_ns");
+        tedge_ns  = required("tedge_ns");
+        tend_ns   = required("tend_ns");
+        tclock_ns = required("tclock_ns");
+        tper_ns   = required("tper_ns");
         if (!$value$plusargs("out=%s", path))
             $fatal(1, "model_step_tb: +out=FILE is missing");
         handle = $fopen(path, "w");
@@ -49,11 +50,17 @@ module model_step_tb;
         #0.001 bias_en = 1'b1;
     end
 
-    // The clock waits for its period, so that a stop on a missing argument at
-    // time zero never meets a zero-delay loop.
+    // The clock stays low until its first rising edge at tclock_ns, as in
+    // the transistor deck. It waits for its period, which is read last, so
+    // that a stop on a missing argument at time zero never meets a
+    // zero-delay loop.
     initial begin
         wait (tper_ns > 0.0);
-        forever #(tper_ns / 2.0) chop_clk = ~chop_clk;
+        #(tclock_ns);
+        forever begin
+            chop_clk = ~chop_clk;
+            #(tper_ns / 2.0);
+        end
     end
 
     // The input ramps over the edge in model steps, as the deck's PWL does.

@@ -17,6 +17,7 @@ STDCELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 # Stimulus, shared by the decks and the model testbenches
 # ----------------------------------------------------------------------------
 PERIOD       = 5e-6
+CLOCK_AT     = PERIOD / 2
 VICM         = 1.1
 VDROP        = 0.02
 RS_OHM       = 20.0
@@ -39,12 +40,16 @@ DECKS = [
     ("offset", ["spice/analog.spice"], ["vzero_uv", "iactive_ua"]),
     ("sleep", ["spice/analog.spice", "spice/apuchop.spice"], ["ipd_ua"]),
     ("start", [], ["tstart_us", "ibias_ua"]),
+    ("raw_offset", [], ["vstatic_v"]),
 ]
+LOOP_DECK = "benches/rrl.sp"
 
 PARAMETERS = ["gain_ratio", "r1_ohm", "rs_ohm", "loop_gain_db", "fc_mhz", "pm_deg", "offset_uv",
-              "iactive_ua", "ireset_ua", "ipd_ua", "tstart_us", "vout_min_v", "vout_max_v"]
+              "iactive_ua", "ireset_ua", "ipd_ua", "tstart_us", "vout_min_v", "vout_max_v",
+              "raw_offset_uv", "rrl_fraction"]
 
 SUBCKT = re.compile(r"^\s*\.subckt\s+(\S+)", re.IGNORECASE | re.MULTILINE)
+INCLUDE = re.compile(r"^\s*\.include\s+(\S+)\s*$", re.IGNORECASE)
 INSTANCE = re.compile(r"^\s*x\S*\s.*?\s(sg13g2_\w+)\s*$", re.IGNORECASE | re.MULTILINE)
 ERROR = re.compile(r"^\s*(error|.*\bfatal\b)", re.IGNORECASE | re.MULTILINE)
 
@@ -105,6 +110,45 @@ def compose(root, name, levels, header, netlist):
             + extra + above + body)
 
 
+def compose_bench(root, path, header, netlist):
+    """A plain bench deck of the project run on the given netlist.
+
+    The title line is dropped, and so is every include whose cells the
+    netlist already holds, so that the extracted core replaces the deck's
+    schematic copy. Other includes are inlined as levels above the cells.
+    """
+    try:
+        with open(os.path.join(root, path)) as handle:
+            lines = handle.read().splitlines(keepends=True)[1:]
+        with open(netlist) as handle:
+            cells = handle.read()
+    except OSError as error:
+        raise BenchError(f"cannot read a deck: {error}")
+    defined = set(name.lower() for name in SUBCKT.findall(cells))
+    above, body = "", []
+    for line in lines:
+        match = INCLUDE.match(line)
+        if not match:
+            body.append(line)
+            continue
+        name = match.group(1)
+        if name.startswith("$ROOT/"):
+            name = name[len("$ROOT/"):]
+        try:
+            with open(os.path.join(root, name)) as handle:
+                text = handle.read()
+        except OSError as error:
+            raise BenchError(f"{path}: cannot read {name}: {error}")
+        wanted = set(cell.lower() for cell in SUBCKT.findall(text))
+        if not wanted or not wanted <= defined:
+            above += text
+    body = "".join(body)
+    extra = kit_cells(body + above, cells)
+    title = os.path.splitext(os.path.basename(path))[0]
+    return (f"apuchop model bench -- {title}\n.include {header}\n.include {netlist}\n"
+            + extra + above + body)
+
+
 def ngspice(directory, name, text):
     deck = os.path.join(directory, name + ".sp")
     log = os.path.join(directory, name + ".log")
@@ -147,6 +191,21 @@ def closed_loop_gain(values):
             * loop / (1 + loop))
 
 
+def raw_gain(values):
+    """The model's gain from the first stage's input to the output."""
+    loop = 10 ** (values["loop_gain_db"] / 20)
+    return closed_loop_gain(values) + loop / (1 + loop)
+
+
+def loop_figures(values, blocks):
+    """Raw offset and per-period fraction of the ripple-reduction loop."""
+    fraction = blocks["rrl_fraction"]
+    if not 0 <= fraction <= 1:
+        raise BenchError(f"per-period fraction {fraction} is outside the model's range")
+    return {"raw_offset_uv": 1e6 * blocks["vstatic_v"] / raw_gain(values),
+            "rrl_fraction":  fraction}
+
+
 def parameters(blocks):
     """Model parameters (plusarg names) from the figures of the block decks."""
     values = network(blocks)
@@ -163,6 +222,7 @@ def parameters(blocks):
         "vout_min_v": max(blocks["outp_min_v"], blocks["outn_min_v"]),
         "vout_max_v": min(blocks["outp_max_v"], blocks["outn_max_v"]),
     })
+    values.update(loop_figures(values, blocks))
     if not 0 < values["pm_deg"] < 90:
         raise BenchError(f"phase margin {values['pm_deg']} deg is outside the model's range")
     if values["fc_mhz"] <= 0 or values["tstart_us"] < 0:
@@ -212,37 +272,47 @@ def read_rows(path, width):
     return [list(column) for column in zip(*rows)]
 
 
-def model_figures(root, directory, values):
-    """Gain, offset, bandwidth, sleep current and wake of the model."""
+def model_wake(root, directory, values):
+    """Log and record columns of the model through wake and three drops."""
     sources = ["model/apuchop_model.sv", "rtl/apuchop_seq.sv", "benches/model/model_wake_tb.sv"]
     arguments = plusargs(values) + [
         f"+vicm={VICM}", f"+vdrop={VDROP}", f"+tper_ns={PERIOD * 1e9:.6g}",
         f"+trelease_ns={RELEASE_AT * 1e9:.6g}", f"+tzero_ns={ZERO_AT * 1e9:.6g}",
         f"+tminus_ns={MINUS_AT * 1e9:.6g}", f"+tend_ns={WAKE_END * 1e9:.6g}", "+out=model_wake.txt"]
     log = icarus(root, directory, "model_wake_tb", sources, arguments)
+    return log, read_rows(os.path.join(directory, "model_wake.txt"), 5)
+
+
+def model_figures(root, directory, values):
+    """Gain, offset, bandwidth, sleep current and wake of the model."""
+    log, (time, vout, current, _, _) = model_wake(root, directory, values)
     derived = measure.parse_figures(log, ["bandwidth_mhz"], prefix="apuchop_model: ")
 
-    time, vout, current, _, _ = read_rows(os.path.join(directory, "model_wake.txt"), 5)
-    plus = measure.settled(*measure.cut(time, vout, ZERO_AT), PERIOD)
-    zero = measure.settled(*measure.cut(time, vout, MINUS_AT), PERIOD)
-    minus = measure.settled(time, vout, PERIOD)
+    # Two whole periods before each change of input. The loop takes in the
+    # steps at 30 and 45 us and leaves a square wave that changes at each ph1
+    # start, so the windows must end on the edges.
+    plus = measure.held_average(time, vout, ZERO_AT - 2 * PERIOD, ZERO_AT)
+    zero = measure.held_average(time, vout, MINUS_AT - 2 * PERIOD, MINUS_AT)
+    minus = measure.held_average(time, vout, WAKE_END - 2 * PERIOD, WAKE_END)
     gain = (plus - minus) / VDROP / 2
     return {
         "gain":          gain,
         "offset_uv":     1e6 * zero / gain,
         "bandwidth_mhz": derived["bandwidth_mhz"],
         "ipd_ua":        measure.window_average(time, current, *SLEEP_WINDOW),
-        "iactive_ua":    measure.settled(*measure.cut(time, current, ZERO_AT), PERIOD),
+        "iactive_ua":    measure.held_average(time, current, ZERO_AT - 2 * PERIOD, ZERO_AT),
         "wake_us":       1e6 * measure.wake(*measure.cut(time, vout, ZERO_AT), RELEASE_AT, PERIOD),
     }
 
 
-def model_step(root, directory, values):
+def model_step(root, directory, values, drop=VDROP, end=STEP_END, step_at=STEP_AT):
+    """The analog part alone on a step of drop, clock from CLOCK_AT."""
     sources = ["model/apuchop_model.sv", "benches/model/model_step_tb.sv"]
     arguments = plusargs(values) + [
-        f"+vicm={VICM}", f"+vdrop={VDROP}", f"+tstep_ns={STEP_AT * 1e9:.6g}",
-        f"+tedge_ns={STEP_EDGE * 1e9:.6g}", f"+tend_ns={STEP_END * 1e9:.6g}",
-        f"+tper_ns={PERIOD * 1e9:.6g}", "+out=model_step_raw.txt"]
+        f"+vicm={VICM}", f"+vdrop={drop}", f"+tstep_ns={step_at * 1e9:.6g}",
+        f"+tedge_ns={STEP_EDGE * 1e9:.6g}", f"+tend_ns={end * 1e9:.6g}",
+        f"+tclock_ns={CLOCK_AT * 1e9:.6g}", f"+tper_ns={PERIOD * 1e9:.6g}",
+        "+out=model_step_raw.txt"]
     icarus(root, directory, "model_step_tb", sources, arguments)
     return measure.read_two_columns(os.path.join(directory, "model_step_raw.txt"))
 
@@ -267,6 +337,12 @@ def block_figures(root, directory, header, netlist, decks):
     return blocks
 
 
+def fraction_figures(root, directory, header, netlist):
+    """The ripple-reduction loop's per-period fraction from its own bench deck."""
+    output = ngspice(directory, "rrl", compose_bench(root, LOOP_DECK, header, netlist))
+    return measure.parse_figures(output, ["rrl_fraction"])
+
+
 def report(label, run):
     """Print the figures that run returns, or stop with the bench's error."""
     try:
@@ -283,7 +359,9 @@ def report(label, run):
 def run():
     root = os.getcwd()
     directory, header, netlist = environment()
-    values = parameters(block_figures(root, directory, header, netlist, DECKS))
+    blocks = block_figures(root, directory, header, netlist, DECKS)
+    blocks.update(fraction_figures(root, directory, header, netlist))
+    values = parameters(blocks)
 
     model = model_figures(root, directory, values)
     model_time, model_vout = model_step(root, directory, values)
@@ -293,7 +371,7 @@ def run():
     if spice_time[-1] < STEP_END * 0.999:
         raise BenchError(f"transistor step ends at {spice_time[-1]} s")
 
-    settled_model = measure.settled(model_time, model_vout, PERIOD)
+    settled_model = measure.held_average(model_time, model_vout, STEP_END - 2 * PERIOD, STEP_END)
     settled_spice = measure.settled(spice_time, spice_vout, PERIOD)
     header_line = "time_s vout_diff_v"
     measure.write_two_columns(os.path.join(directory, "step_model.txt"), model_time, model_vout, header_line)

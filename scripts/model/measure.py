@@ -81,6 +81,19 @@ def window_average(time, values, start, stop):
         raise MeasureError(str(error))
 
 
+def held_average(time, values, start, stop):
+    """Mean over [start, stop] of a model record, which holds each value for
+    one step about its sample. Exact for a square wave whose edges fall on
+    step boundaries, where interpolation would not be."""
+    if stop <= start or len(time) < 2:
+        raise MeasureError(f"empty window {start} to {stop}")
+    step = time[1] - time[0]
+    inside = [value for instant, value in zip(time, values) if start < instant < stop]
+    if not inside or abs(len(inside) * step - (stop - start)) > step / 2:
+        raise MeasureError(f"the record does not cover {start} to {stop} in steps of {step}")
+    return sum(inside) / len(inside)
+
+
 def settled(time, values, period, periods=2):
     """Mean over the last whole periods of the waveform."""
     stop = time[-1]
@@ -101,6 +114,19 @@ def wake(time, values, release, period, tolerance=0.005):
         return wave.wake_time(time, values, release, period, final, tolerance)
     except WaveError as error:
         raise MeasureError(str(error))
+
+
+def ripple(time, values, stop, period, window):
+    """Largest distance of a model record from the mean of the period that
+    ends at stop, over the last window of each of its two halves."""
+    mean = held_average(time, values, stop - period, stop)
+    largest = 0.0
+    for end in (stop - period / 2, stop):
+        inside = [value for instant, value in zip(time, values) if end - window <= instant <= end]
+        if not inside:
+            raise MeasureError(f"no samples from {end - window} to {end}")
+        largest = max(largest, max(inside) - mean, mean - min(inside))
+    return largest
 
 
 def agreement_pct(model, spice):

@@ -19,7 +19,6 @@ PERIOD     = 5e-6
 VCM        = 0.85
 VICM       = 1.1
 RELEASE_AT = PERIOD / 2 + 10e-9
-GUARD      = 20e-9
 SWEEP      = {"vfirst": -0.025, "vlast": 0.025, "vincrement": 0.0025,
               "tstart": 25e-6, "thold": 2 * PERIOD}
 
@@ -70,13 +69,17 @@ def fit_line(inputs, outputs):
 
 
 def sweep_points(time, vin, vout, start, hold, count):
-    """Input and output of each level, averaged over one whole period that
-    ends a guard time before the next level."""
+    """Input and output of each level, averaged over its last whole period.
+
+    Each level starts on a ph1 start, where the ripple-reduction loop takes in
+    the step, and the square wave it leaves averages out over whole periods
+    that end on an edge.
+    """
     points = []
     for index in range(count):
-        stop = start + (index + 1) * hold - GUARD
-        level = measure.window_average(time, vin, stop - PERIOD, stop)
-        points.append((level, measure.window_average(time, vout, stop - PERIOD, stop)))
+        stop = start + (index + 1) * hold
+        level = measure.held_average(time, vin, stop - PERIOD, stop)
+        points.append((level, measure.held_average(time, vout, stop - PERIOD, stop)))
     return points
 
 
