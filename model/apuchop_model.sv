@@ -255,9 +255,11 @@ module apuchop_analog_model (
     // later.
     //
     // Left out: the square wave is added without the closed loop's settling
-    // at each edge, a step is taken in through the settled levels alone, and
-    // the first update after a wake keeps the whole correction, while the
-    // schematic shares the hold with its cleared integrator. The residual
+    // at each edge. A step within ph2 is taken in whole, where the
+    // transistors take in only the share of ph2 left after it, and a step
+    // within ph1 not at all, where they leave a small ripple of the other
+    // sign. The first update after a wake keeps the whole correction, while
+    // the schematic shares the hold with its cleared integrator. The residual
     // that the loop cannot null (Gm3 offset, switch charge) is not modelled.
     real  correction_uv = 0.0;
     logic frozen        = 1'b1;
