@@ -288,9 +288,8 @@ def model_figures(root, directory, values):
     log, (time, vout, current, _, _) = model_wake(root, directory, values)
     derived = measure.parse_figures(log, ["bandwidth_mhz"], prefix="apuchop_model: ")
 
-    # Two whole periods before each change of input. The loop takes in the
-    # steps at 30 and 45 us and leaves a square wave that changes at each ph1
-    # start, so the windows must end on the edges.
+    # Two whole periods before each change of input, ending on ph1 starts,
+    # where the loop's square wave changes height, so that it averages out
     plus = measure.held_average(time, vout, ZERO_AT - 2 * PERIOD, ZERO_AT)
     zero = measure.held_average(time, vout, MINUS_AT - 2 * PERIOD, MINUS_AT)
     minus = measure.held_average(time, vout, WAKE_END - 2 * PERIOD, WAKE_END)
