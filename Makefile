@@ -143,8 +143,9 @@ mismatch30: build
 # model-params writes model/tt.args from the model bench at tt. The sweep and
 # burst records run the model on those parameters in Icarus.
 MODEL_CONFIG ?= signoff/apuchop.toml
+MODEL_JOBS   ?= 2
 
-.PHONY: model-params model-sweep model-burst
+.PHONY: model-params model-sweep model-burst model-ripple
 model-params: build
 	signoff sim $(MODEL_CONFIG) model --corner tt -j 2 --out build/signoff/model-params
 	$(PYTHON) scripts/model/params.py build/signoff/model-params/spec/model/tt/command.log \
@@ -155,6 +156,13 @@ model-sweep:
 
 model-burst:
 	$(PYTHON) scripts/model/records.py burst model/tt.args --log runs/model_burst.log
+
+# The model ripple row's three samples at every corner, where the row runs
+# at tt only
+model-ripple: build
+	@mkdir -p runs
+	signoff sim $(MODEL_CONFIG) model_ripple --corner tt,ss_cold,ff_hot -j $(MODEL_JOBS) \
+	    --out build/signoff/model-ripple 2>&1 | tee runs/model_ripple.log
 
 # Datasheet tables and plots from a sign-off run folder
 plots: SIGNOFF_RUN ?= build/signoff/apuchop
