@@ -164,6 +164,30 @@ model-ripple: build
 	signoff sim $(MODEL_CONFIG) model_ripple --corner tt,ss_cold,ff_hot -j $(MODEL_JOBS) \
 	    --out build/signoff/model-ripple 2>&1 | tee runs/model_ripple.log
 
+# ----------------------------------------------------------------------------
+# Ripple plot
+# ----------------------------------------------------------------------------
+# signoff keeps no waveform, so sample 1 of a chop run is run again from a
+# copy of its deck with a wrdata line. --samples takes 2 at least, and the
+# pinned vdd, duty, vicm and tz keep the other rows of the bench to one run.
+# The plot needs matplotlib, which CI does not install.
+RIPPLE_RUN    := build/signoff/ripple-plot
+RIPPLE_SAMPLE := $(RIPPLE_RUN)/spec/chop/tt_duty_0.5_tz_37.5u_vdd_3.3_vicm_1.1_sample_1
+
+.PHONY: ripple-plot
+$(RIPPLE_SAMPLE)/run.log: | build
+	signoff sim signoff/apuchop.toml chop --corner tt --samples 2 --at vicm=1.1 --at duty=0.5 \
+	    --at tz=37.5u --at vdd=3.3 -j 2 --out $(RIPPLE_RUN)
+
+$(RIPPLE_RUN)/wave/ripple.txt: $(RIPPLE_SAMPLE)/run.log
+	@mkdir -p $(RIPPLE_RUN)/wave
+	cp $(RIPPLE_SAMPLE)/cells.spice $(RIPPLE_RUN)/spice/.spiceinit $(RIPPLE_RUN)/wave/
+	sed '/^quit/i wrdata ripple.txt v(vdiff)' $(RIPPLE_SAMPLE)/run.sp > $(RIPPLE_RUN)/wave/run.sp
+	cd $(RIPPLE_RUN)/wave && ngspice -b run.sp > run.log 2>&1
+
+ripple-plot: $(RIPPLE_RUN)/wave/ripple.txt
+	$(PYTHON) scripts/plots.py $(RIPPLE_RUN) --only ripple
+
 # Datasheet tables and plots from a sign-off run folder
 plots: SIGNOFF_RUN ?= build/signoff/apuchop
 plots:

@@ -734,6 +734,104 @@ sample. Its summary is shown below.
 
 .. end datasheet-mismatch30
 
+5.3 Output ripple
+-----------------
+
+The first stage's offset before chopping, the raw offset r, has a sigma of
+about 1 mV. The output chopper turns it into a square wave on the outputs of
++20.96 r in ph1 and -20.96 r in ph2 at tt, where 20.96 is the noise gain
+1 + R2 / (R1 + Rs), and a whole-period average holds none of it. The
+ripple-reduction loop removes the fraction k of the remaining offset at every
+ph1 start (row ``rrl_fraction``), from two periods after the clock starts, so
+the square wave shrinks by 1 - k in each period. Row ``ripple`` reads the
+largest distance of the output from its one-period average over the last
+1.5 us of each half at the end of the chop bench's zero segment, after six
+updates, divided by the gain.
+
+``make ripple-plot`` runs the chop bench at tt with two mismatch samples and
+runs the deck of sample 1 again with a line that writes its waveform. In run
+``ripple-plot`` (vicm 1.1 V, extracted core, other blocks on schematic) the
+half-period levels of sample 1 start 11.31 mV apart (r = 270 uV) and shrink
+by about 0.53 in each period, near 1 - k = 0.54 of the nominal part at tt.
+The ripple then reads 2.08 uV for sample 1 and 39.83 uV for sample 2.
+
+.. figure:: ripple.png
+
+   Differential output of mismatch sample 1 at zero input and tt, from run
+   ``ripple-plot`` (extracted core, other blocks on schematic). Left, the
+   first two periods of chopping, with the first update at 7.5 us. Right,
+   the last two periods of the zero segment about their mean, referred to
+   the input, with the 50 uV limit and the windows that row ``ripple`` reads.
+
+Row ``model_ripple`` runs the model (section 8) over the same zero segment,
+with the raw offset from a static-chopper operating point and the per-period
+fraction from the loop's block deck, both of the sample. ngspice draws the
+mismatch of a deck in the order of its devices, so sample N of this bench is
+another draw than sample N of the chop bench. The row runs at tt, and
+``make model-ripple`` runs its three samples at every corner. The model's
+figures from that run (``model-ripple``, ``runs/model_ripple.log``, block
+decks with the extracted core) are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 10 20 15 20
+
+   * - Corner
+     - Sample
+     - Raw offset (uV)
+     - Fraction k
+     - Model ripple (uV)
+   * - tt
+     - 1
+     - +374.7
+     - 0.481
+     - 7.69
+   * - tt
+     - 2
+     - -1379.0
+     - 0.480
+     - 28.57
+   * - tt
+     - 3
+     - -1062.2
+     - 0.457
+     - 28.58
+   * - ss_cold
+     - 1
+     - +366.4
+     - 0.409
+     - 16.39
+   * - ss_cold
+     - 2
+     - -1337.3
+     - 0.409
+     - 59.82
+   * - ss_cold
+     - 3
+     - -1028.2
+     - 0.386
+     - 58.10
+   * - ff_hot
+     - 1
+     - +421.7
+     - 0.550
+     - 3.67
+   * - ff_hot
+     - 2
+     - -1384.9
+     - 0.549
+     - 12.23
+   * - ff_hot
+     - 3
+     - -1070.1
+     - 0.528
+     - 12.47
+
+The model misses the 50 uV limit at ss_cold on samples 2 and 3, where k is
+smallest and the raw offset is above 1 mV, because the square wave still
+holds (1 - k)^6 of its first height, 5 % at k = 0.39. Row ``ripple``
+judges the transistors at tt only.
+
 6. Wake sequence and power-down
 ===============================
 

@@ -24,6 +24,8 @@ STYLES = ["-", "--", ":", "-."]
 PM_LIMITS = {"dm": 55.0, "cm": 45.0}
 NOISE_LIMIT = 40.0
 OFFSET_LIMIT = 50.0
+RIPPLE_LIMIT = 50.0
+PERIOD = 5e-6
 PARAMETER_UNITS = {"temp": "C", "vicm": "V", "vdd": "V"}
 
 
@@ -192,6 +194,54 @@ def plot_model(run, out, configs):
     save(figure, os.path.join(out, "model_step.png"))
 
 
+# ----------------------------------------------------------------------------
+# Chopper ripple of one mismatch sample
+# ----------------------------------------------------------------------------
+RIPPLE_SAMPLE = os.path.join("spec", "chop", "tt_duty_0.5_tz_37.5u_vdd_3.3_vicm_1.1_sample_1")
+
+
+def plot_ripple(run, out, configs):
+    kind = runs.netlist_kind(run)
+    copy = runs.read_printed(os.path.join(run, "wave", "run.log"))
+    original = runs.read_printed(os.path.join(run, RIPPLE_SAMPLE, "run.log"))
+
+    # The copy must repeat its run, or the waveform is not the run's
+    for name in ("gain", "offset_uv", "ripple_uv"):
+        if name not in copy or name not in original:
+            raise runs.RunError(f"{name} is missing from the copy or its run")
+        if abs(copy[name] - original[name]) > 1e-3 * abs(original[name]) + 1e-3:
+            raise runs.RunError(f"the copy reads {name} = {copy[name]}, its run {original[name]}")
+    try:
+        time, data = wave.read_columns(os.path.join(run, "wave", "ripple.txt"), ["vdiff"])
+    except wave.WaveError as error:
+        raise runs.RunError(str(error)) from None
+    stop = 37.5e-6
+    try:
+        mean = wave.average(time, data["vdiff"], stop - PERIOD, stop)
+    except wave.WaveError as error:
+        raise runs.RunError(str(error)) from None
+
+    figure, (start, end) = plt.subplots(1, 2, figsize=(8, 3.4))
+    spans = [(start, 2.5e-6, 12.5e-6, 1e3, "differential output (mV)", 0.0),
+             (end, stop - 2 * PERIOD, stop, 1e6 / original["gain"], "output - mean, at the input (uV)", mean)]
+    for axis, first, last, scale, label, level in spans:
+        kept = [index for index, instant in enumerate(time) if first <= instant <= last]
+        axis.plot([time[index] * 1e6 for index in kept],
+                  [(data["vdiff"][index] - level) * scale for index in kept], linewidth=0.7)
+        axis.set_xlabel("time (us)")
+        axis.set_ylabel(label)
+        axis.grid(linewidth=0.3)
+    for bound in (-RIPPLE_LIMIT, RIPPLE_LIMIT):
+        end.axhline(bound, color="tab:red", linewidth=0.8, linestyle="--")
+    for half_end in (stop - PERIOD / 2, stop):
+        end.axvspan((half_end - 1.5e-6) * 1e6, half_end * 1e6, color="grey", alpha=0.15, linewidth=0)
+    end.set_ylim(-1.5 * RIPPLE_LIMIT, 1.5 * RIPPLE_LIMIT)
+    start.set_title("first two periods of chopping", fontsize=9)
+    end.set_title(f"last two periods at zero input, ripple {original['ripple_uv']:.3g} uV", fontsize=9)
+    title(figure, "Chopper ripple at zero input, tt, mismatch sample 1 (chop bench)", run, kind)
+    save(figure, os.path.join(out, "ripple.png"))
+
+
 PLOTS = {
     "chain":    plot_chain,
     "loop":     plot_loop,
@@ -200,11 +250,15 @@ PLOTS = {
     "model":    plot_model,
 }
 
+# Drawn only on request, from the folder that make ripple-plot writes
+EXTRA = {"ripple": plot_ripple}
+
 
 def main(argv=None):
     parser = argparse.ArgumentParser()
     parser.add_argument("run", nargs="?", default=RUN, help="sign-off run folder")
-    parser.add_argument("--only", action="append", choices=sorted(PLOTS), help="draw only these plots")
+    parser.add_argument("--only", action="append", choices=sorted(PLOTS) + sorted(EXTRA),
+                        help="draw only these plots")
     parser.add_argument("--out", default="doc")
     parser.add_argument("--config", action="append",
                         help="configuration naming the rows (default: the project's two)")
@@ -215,7 +269,7 @@ def main(argv=None):
     failed = []
     for name in args.only or PLOTS:
         try:
-            PLOTS[name](args.run, args.out, args.config or runs.CONFIGS)
+            {**PLOTS, **EXTRA}[name](args.run, args.out, args.config or runs.CONFIGS)
         except runs.RunError as error:
             print(f"plots: {name} not drawn: {error}", file=sys.stderr)
             failed.append(name)
