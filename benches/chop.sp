@@ -29,9 +29,10 @@ cclk clks 0    1p
 * Shunt drop of 0, +20 mV and -20 mV
 * ----------------------------------------------------------------------------
 * Each step comes 1 us before a ph2 start. The loop compares the live output
-* with the level held from the other half, so it takes in a step for the rest
-* of its half period, here about a third of a half, near the average over
-* step times. A step at a half-period start reads the gain 0.5 % low at tt.
+* with the level held from the other half, so a step moves its correction,
+* by an amount that depends on where in the period it falls. At tt this
+* placing reads the gain as without the loop (19.965), a step at a ph1 start
+* read it 0.5 % low and one inside ph2 0.36 % high.
 .param tstep=1.5u
 vip ip0 0 pwl(0 {vicm} {tz+tstep} {vicm} {tz+tstep+100n} {vicm+0.01}
 + {tz+2*tper+tstep} {vicm+0.01} {tz+2*tper+tstep+100n} {vicm-0.01})

@@ -470,8 +470,10 @@ That output was renamed.
 
 With Gm3 at 0.8 uA/V and 8 pF of integrator and hold, the block bench read a
 per-period fraction of 0.97 at tt (schematic). Longer input devices (1 um by
-40 um at 0.1 uA) and a 5.8 pF hold bring it to 0.46 at tt, 0.39 at ss_cold
-and 0.53 at ff_hot.
+40 um at 0.1 uA) and a 5.8 pF hold brought it to 0.46 at tt, 0.39 at ss_cold
+and 0.53 at ff_hot. At ss_cold two of three mismatch samples then still had
+56 and 71 uV of ripple after seven periods, so the hold is now 5.1 pF, for
+0.50, 0.43 and 0.58 (core extracted).
 
 6.3 Hold common mode after power-up
 -----------------------------------
@@ -491,21 +493,6 @@ power-on flag (pq, which starts high because its capacitor sits on avdd and
 falls at the first update) ties the hold to vbp through two long pMOS while
 the bias is on. The first wake so starts the hold at vbp with no difference,
 and later wakes keep its charge.
-
-6.7 Hold drift in power-down
-----------------------------
-
-The bench ``hold`` sets the hold about 75 mV apart with the loop's own
-updates, stops the clock, turns the bias off with the output reset on, and
-reads the drift over 15 us at ff_hot. With the hold capacitors on vbp, the
-hold followed vbp to avdd in power-down, where the transfer pMOS were barely
-off (gate at avdd, source a few tens of mV below) and their subthreshold
-current depended exponentially on the hold's difference: 58 mV/ms of hold,
-5.2 mV/ms at the input. With the capacitors on vss the hold stays near 2.2 V,
-about 1.4 V below the transfer pMOS gates, and the drift fell to 0.9 to
-1.5 mV/ms of hold, 82 to 138 uV/ms at the input, against 5 uV/ms. Both hold
-nodes then fall by about 0.2 mV/us, and the difference follows from the
-voltage dependence of that leakage. HOLD_FINDING
 
 6.4 Gm3 offset through its folding branch
 -----------------------------------------
@@ -531,9 +518,12 @@ bench's first layout stepped the input at half-period starts and averaged the
 so each holds one correction. A step at a half-period start still moved the
 correction by about 2 mV, and the settling of the first edge in the window
 read the gain 0.5 % low (19.86). The steps now come 1 us before a ph2 start,
-about a third of a half period, near the average over step times, and the
-gain reads 19.96 to 19.98. The step response itself is not changed by this,
-and it is a finding of the review of the loop (case L1 of the design review).
+and the gain reads 19.96 to 19.98 over the ten samples at tt, as without the
+loop. A step inside ph2 read it 0.36 % high (20.036, nominal part, short zero
+segment). So the correction a step leaves depends on where in the period it
+falls, and the bench holds one placing. The step response itself is not
+changed by this, and it is a finding of the review of the loop (case L1 of
+the design review).
 
 6.6 Step bound of the long decks
 --------------------------------
@@ -545,3 +535,25 @@ gain and output common mode to five digits). A 25 ns bound saved only 11 s
 more. The clock generator of the deck is rounded by 1 kOhm and 1 pF, which
 cured the step stop of section 3.7, and the chain, rewake and drift decks now
 take the same rounding and bound.
+
+6.7 Hold drift in power-down
+----------------------------
+
+The bench ``hold`` sets the hold about 75 mV apart with the loop's own
+updates, stops the clock, turns the bias off with the output reset on, and
+reads the drift over 15 us at ff_hot. With the hold capacitors on vbp, the
+hold followed vbp to avdd in power-down, where the transfer pMOS were barely
+off (gate at avdd, source a few tens of mV below) and their subthreshold
+current depended exponentially on the hold's difference: 58 mV/ms of hold,
+5.2 mV/ms at the input. With the capacitors on vss the hold stays near 2.2 V,
+about 1.4 V below the transfer pMOS gates, and the drift fell to 0.9 to
+1.5 mV/ms of hold, 82 to 138 uV/ms at the input, against 5 uV/ms. Both hold
+nodes then fall by about 0.2 mV/us, and the difference follows from the
+voltage dependence of that leakage. About 1 nA leaves each hold node towards
+the Gm4 gates of the extracted core while the Gm4 pair's floating source
+settles after the entry. The bench now reads a one-time step (1.9 uV at the
+input) over the first 37 us and the drift from 37 to 67 us into power-down,
+with the integrator tied to the hold while frozen: 0.49 mV/ms of hold,
+44 uV/ms at the input. The limit needs 0.3 pA of difference between two
+nodes that each leak about 1 nA, which these three attempts do not reach, and
+the row is listed in signoff/pending with its best figure.

@@ -79,7 +79,7 @@ def group_of(spec):
     figure = spec.get("figure", "")
     if figure.startswith(("logic.", "flow.")):
         return "sequencer"
-    if figure.startswith("model."):
+    if figure.split(".")[0] in ("model", "model_gain", "model_ripple"):
         return "model"
     if spec.get("samples"):
         return "mismatch"

@@ -232,3 +232,12 @@ def test_update_marker_faults(tmp_path, text):
     with pytest.raises(datasheet.DatasheetError):
         datasheet.update(path, {"mismatch": "x", "mismatch30": "y"})
     assert open(path).read() == text
+
+
+def test_model_benches_group_with_the_model():
+    assert datasheet.group_of({"figure": "model_gain.gain", "locked": False}) == "model"
+    assert datasheet.group_of({"figure": "model_ripple.model_ripple_uv", "samples": 3,
+                               "locked": False}) == "model"
+    assert datasheet.group_of({"figure": "chop.ripple_uv", "samples": 10,
+                               "locked": False}) == "mismatch"
+    assert datasheet.group_of({"figure": "rrl.rrl_fraction", "locked": False}) == "design"

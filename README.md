@@ -9,7 +9,9 @@ from the 1.08 to 1.32 V core supply dvdd, and the macro sleeps between bursts.
 The input chopper sits ahead of a folded-cascode first stage whose output
 chopper is placed inside both cascodes, so the first stage keeps its bandwidth
 at the 200 kHz chopper frequency and the mismatch of the input pair, sinks and
-loads is modulated away.
+loads is modulated away. A ripple-reduction loop removes the chopped offset
+at its source, so the outputs carry no square wave of 21 times the raw offset
+and an ADC may sample them at any instant.
 
 ## 1. Block diagram
 
@@ -26,7 +28,24 @@ inn -R1(4||40k)- sumn --[CH1]-- gn --+  CH2n, CH2p inside    +-- o1n --[stage 2]
                                                                    --> c1 c1b c2 c2b (CH2)
                                                       --> bias_en --> [bias: beta multiplier, start-up]
                                                       --> out_rst --> stage 2 reset to vcm
+   outp, outn --> [ripple-reduction loop: sampling pairs, Gm3, integrator, hold] --> ia, ib --> Gm4 in stage 1
 ```
+
+The ripple-reduction loop (`spice/rrl.spice`) holds the settled output of
+each half period on a pair of cmim capacitors (0.2 pF, one pair for ph1 and
+one for ph2). Its transconductor Gm3 compares the live output with the pair
+of the other half, so it sees the ph1 level minus the ph2 level in both
+halves, while a constant output drops out, and its output is chopped inside
+its folded cascode so that its own offset cancels over each period. The
+integrator is copied onto the hold in the CH1 gap before each ph1, so the
+correction is constant over every period that starts on a ph1 start and no
+one-period average moves while the loop converges. Gm4, an nMOS pair in stage
+1, turns the hold into a differential current at la and lb (above CH2p, where
+the loads' own mismatch is chopped), and returns its common-mode pull at xa
+and xb. The loop removes 0.43 to 0.58 of the remaining raw offset in each
+period (row rrl_fraction), is frozen from the output reset until one whole
+period after it opens, and keeps its hold through power-down. After
+power-up the hold is tied to vbp until the loop's first update.
 
 Each block is one hand-written subcircuit under `spice/`. The sequencer is
 `rtl/apuchop_seq.sv`, synthesised onto the kit's sg13g2 cells by
@@ -179,7 +198,14 @@ corner from short block simulations of its own (the resistor network's
 operating point, the loop's AC run with the choppers held, a chopping run at
 zero input, the sleep current and the bias start), runs the model on a 20 mV
 step, runs the transistors on the same step in a separate deck, and prints
-the model's figures and their agreement. The row model_gain reads a shorter
+the model's figures and their agreement. The model also carries the
+chopper ripple, the sample's raw offset as a square wave, and the loop as an
+update at each ph1 start by the per-period fraction that the loop's block
+bench prints at that corner. The row model_ripple reads the command bench
+`model_ripple` (`scripts/model/ripple.py`), which takes a mismatch sample's
+raw offset from a static-chopper deck and the fraction from the loop's block
+bench, and prints the model's ripple at the end of the chop bench's zero
+segment. The row model_gain reads a shorter
 command bench of its own, `model_gain` (`scripts/model/gain.py`), which runs
 only the resistor network's operating point and the loop's AC run at each
 corner, then the model with its other parameters from `model/tt.args`. The
@@ -217,6 +243,9 @@ These longer runs stay outside CI, and each writes its log into `runs/`.
 | `make model-params` | runs the model bench at tt and writes the typical parameter set `model/tt.args` |
 | `make model-sweep` | the model with the input swept from -25 to +25 mV (`runs/model_sweep.log`) |
 | `make model-burst` | the model through a burst of pd pulses (`runs/model_burst.log`) |
+| `make model-ripple` | the model's settled ripple on three mismatch samples at the three corners (`runs/model_ripple.log`) |
+| `make ripple-corners` | the chop bench with the loop settled, 10 samples at ss_cold and ff_hot, both common modes (`runs/ripple_corners.log`) |
+| `make ripple-plot` | the output of one mismatch sample at tt over the start of chopping and the end of the zero segment (`doc/ripple.png`); needs matplotlib |
 | `make plots` | rewrites the tables of `doc/datasheet.rst` and its plots in `doc/` from a sign-off run folder (`SIGNOFF_RUN`, default `build/signoff/apuchop`); needs matplotlib, which CI does not install |
 
 `.ci/run` installs what CI needs (pytest and the klayout Python module with
