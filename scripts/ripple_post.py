@@ -47,8 +47,13 @@ def measure(path, start, period, last, limit_uv, first_update, vin):
     time, data = wave.read_columns(path, ["vdiff"])
     vdiff = data["vdiff"]
     end = zero_segment_end(time, vdiff, start, period)
+    # The run ends on the last window's end, which rounding can put a hair
+    # past the last point.
+    finish = end + 4 * period
+    if finish > time[-1] and finish - time[-1] < 1e-9 * period:
+        finish = time[-1]
     plus = wave.average(time, vdiff, end + period, end + 2 * period)
-    minus = wave.average(time, vdiff, end + 3 * period, end + 4 * period)
+    minus = wave.average(time, vdiff, end + 3 * period, finish)
     gain = (plus - minus) / (2 * vin)
     if abs(gain) < 1:
         raise wave.WaveError(f"gain of {gain:.4g} from the two signal segments")

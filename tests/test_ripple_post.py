@@ -105,3 +105,20 @@ def test_no_step_fails(tmp_path):
     path.write_text("".join(f"{i * 1e-7:.6e} 0.0\n" for i in range(700)))
     with pytest.raises(wave.WaveError):
         run(path)
+
+
+def test_run_ending_on_the_last_window(tmp_path):
+    # one zero period, as in the short deck, ending exactly on its last window
+    path = write_wave(tmp_path / "w.txt", [10e-6], periods_after=4.0)
+    text = path.read_text().splitlines()
+    end = START + 5 * PERIOD
+    text.append(f"{end:.9e} -4.000000000e-01")
+    path.write_text("\n".join(text) + "\n")
+    figures, ripple = run(path)
+    assert ripple[0] == pytest.approx(10.0, rel=5e-3)
+
+
+def test_run_cut_short_still_fails(tmp_path):
+    path = write_wave(tmp_path / "w.txt", [10e-6] * 3, periods_after=3.5)
+    with pytest.raises(wave.WaveError):
+        run(path)
