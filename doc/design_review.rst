@@ -278,7 +278,13 @@ on their schematics.
      - Ripple-reduction loop (``spice/rrl.spice``, Gm4 in stage 1): two
        sampling pairs, Gm3 chopped inside its folded cascode, an integrator
        and a hold copied in the CH1 gap before each ph1.
-     - RIPPLE_R1
+     - Row ``ripple`` (10 samples at tt, both common modes, loop settled
+       at zero input): RIPPLE_CI uV at the input against 50 uV. Before and
+       after on the same seeds at tt, vicm 0.6 V
+       (``runs/ripple_before_after.log``): the landed design read 140 to
+       1531 uV of ripple. Rows ``ripple_settle`` (3 samples, every corner)
+       and ``rrl_fraction`` (0.43 to 0.58); row ``ripple_hold`` is missed and
+       listed in signoff/pending (L3).
    * - P2
      - A continuous-time loop takes in every step of the signal and pushes
        the wake past 20 us.
@@ -287,14 +293,17 @@ on their schematics.
        from the other half period, so a constant output cancels. The loop is
        frozen from power-up until one whole period after the output reset
        opens, so the reset release does not reach it.
-     - WAKE_P2
+     - Rows ``wake`` and ``read`` on the nominal part hold (15.2 us at tt).
+       Row ``wake_mismatch`` misses, for the reason of case L2.
    * - P3
      - A converging loop moves the one-period average of the output.
      - serious
      - The hold changes only in the gap before ph1, so the correction is
        constant over every period that starts on a ph1 start. The chop,
        drift and model decks read their averages over such periods.
-     - P3_RUNS
+     - Rows ``offset_mismatch``, ``gain_mismatch`` and ``offset_duty`` with
+       the loop acting, in the sign-off run: OFFSET_CI. ``drift`` reads its
+       offsets over the period from 7.5 to 12.5 us.
    * - P5
      - Gm3's offset, demodulated by a chopper after it, leaves a triangle
        that a half-period difference cannot see.
@@ -305,7 +314,8 @@ on their schematics.
        loads long, so the cascodes' mismatch does not come back unchopped
        (design notes 6.4). The ripple row takes the largest distance from the
        one-period average.
-     - P5_RUNS
+     - Row ``ripple``. Before the sinks were cascoded, three samples at
+       tt settled at 186 to 242 uV, and after it at 2 to 40 uV.
    * - P6
      - 1 ms of simulated sleep and 40 corner mismatch runs would take CI to
        about 90 minutes.
@@ -314,16 +324,21 @@ on their schematics.
        80 mV apart, and converted by the correction that hold makes after
        the wake, in one short deck. The corner ripple runs are the make
        target ``ripple-corners``.
-     - P6_RUNS
+     - Row ``ripple_hold`` (bench ``hold``, ff_hot): missed at 44 uV/ms,
+       listed in signoff/pending with three attempts (design notes 6.7).
+       ``make ripple-corners`` is recorded in ``runs/ripple_corners.log``
+       where it was run (section 5).
    * - L1
      - The loop compares levels on both sides of a signal step. A full-scale
        step at a half-period start moves the correction by about 2 mV at the
        input, and the ripple after it decays with the per-period fraction.
      - moderate
-     - Not mended. The chop bench steps 1 us before a ph2 start, near the
-       average over step times, and reads its windows one period after each
-       step (design notes 6.5).
-     - L1_RUNS
+     - Not mended. The chop bench steps 1 us before a ph2 start, the
+       placing of the three tried that moves the correction least, and reads
+       its windows one period after each step (design notes 6.5).
+     - Chop bench at tt, nominal part: a step at a ph1 start read the gain
+       19.86, a step inside ph2 20.036, the bench's placing 19.965 (design
+       notes 6.5). Listed in signoff/pending as ``rrl_step_response``.
    * - L2
      - The wake is read from sliding one-period averages. A hold update
        inside such a window moves it by up to half of 21 times the update,
@@ -331,7 +346,15 @@ on their schematics.
        wake.
      - moderate
      - The loop's first update comes at E0 + 2T, with ready.
-     - L2_RUNS
+     - Row ``wake_mismatch`` (3 samples at tt): WAKE_CI against 20 us,
+       listed in signoff/pending. The model shows the same: its wake search
+       with 1 mV of raw offset finds no settled output.
+   * - L3
+     - The hold drifts in power-down at ff_hot: about 1 nA leaves each hold
+       node, and the difference moves 0.49 mV/ms, 44 uV/ms at the input.
+     - moderate
+     - Not mended in three attempts (design notes 6.7).
+     - Row ``ripple_hold``, listed in signoff/pending.
 
 5. Runs outside CI
 ==================

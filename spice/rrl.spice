@@ -54,11 +54,15 @@ xlmn   rst    gap1  m    vss  sg13_hv_nmos w=1u l=0.45u ng=1
 xlmp   rst    gap1b m    avdd sg13_hv_pmos w=1u l=0.4u  ng=1
 xcm    m      avdd  cap_cmim w=4u l=4u                    $ 24 fF, holds for a period
 xmb    m      mb             avdd vss rrl_inv
+xkmp   m      mb    avdd avdd sg13_hv_pmos w=1u l=4u  ng=1   $ weak keepers: a floating m leaks to mid-rail in power-down
+xkmn   m      mb    vss  vss  sg13_hv_nmos w=1u l=4u  ng=1
 xmq    mb     mq             avdd vss rrl_inv
 xlm2n  mq     gap2  m2   vss  sg13_hv_nmos w=1u l=0.45u ng=1
 xlm2p  mq     gap2b m2   avdd sg13_hv_pmos w=1u l=0.4u  ng=1
 xcm2   m2     avdd  cap_cmim w=4u l=4u
 xm2b   m2     m2b            avdd vss rrl_inv
+xkm2p  m2     m2b   avdd avdd sg13_hv_pmos w=1u l=4u  ng=1
+xkm2n  m2     m2b   vss  vss  sg13_hv_nmos w=1u l=4u  ng=1
 
 xfrz   rstb   mb    frz      avdd vss rrl_nand2              $ rst or m
 xfrzb  frz    frzb           avdd vss rrl_inv
