@@ -557,3 +557,13 @@ with the integrator tied to the hold while frozen: 0.49 mV/ms of hold,
 44 uV/ms at the input. The limit needs 0.3 pA of difference between two
 nodes that each leak about 1 nA, which these three attempts do not reach, and
 the row is listed in signoff/pending with its best figure.
+
+6.8 Power-down current of the freeze latches
+--------------------------------------------
+
+The sleep bench read 3.84 uA at ff_hot (limit 2 uA, 0.48 uA before the
+loop). The freeze latch m held only on its capacitor, and in power-down it
+leaked from avdd to 2.99 V, where the inverter after it conducted. Weak
+keepers (1 um by 4 um) on m and m2 make both latches static, and the bench
+reads 0.49 uA (``signoff sim signoff/apuchop.toml sleep --corner ff_hot``,
+core extracted).

@@ -279,7 +279,10 @@ on their schematics.
        sampling pairs, Gm3 chopped inside its folded cascode, an integrator
        and a hold copied in the CH1 gap before each ph1.
      - Row ``ripple`` (10 samples at tt, both common modes, loop settled
-       at zero input): RIPPLE_CI uV at the input against 50 uV. Before and
+       at zero input): 1.5 to 39.8 uV at the input against 50 uV over the 20
+       runs of a scratch run at tt (``signoff sim signoff/apuchop.toml chop
+       --corner tt``, hold of 5.8 pF), and 13.7 to 16.3 uV on samples 1 to 3
+       at vicm 1.1 V with the final loop. Before and
        after on the same seeds at tt, vicm 0.6 V
        (``runs/ripple_before_after.log``): the landed design read 140 to
        1531 uV of ripple. Rows ``ripple_settle`` (3 samples, every corner)
@@ -302,7 +305,8 @@ on their schematics.
        constant over every period that starts on a ph1 start. The chop,
        drift and model decks read their averages over such periods.
      - Rows ``offset_mismatch``, ``gain_mismatch`` and ``offset_duty`` with
-       the loop acting, in the sign-off run: OFFSET_CI. ``drift`` reads its
+       the loop acting, in the same scratch run at tt: -7.7 to 7.5 uV,
+       19.959 to 19.977 and -9.8 to 4.8 uV. ``drift`` reads its
        offsets over the period from 7.5 to 12.5 us.
    * - P5
      - Gm3's offset, demodulated by a chopper after it, leaves a triangle
@@ -326,8 +330,9 @@ on their schematics.
        target ``ripple-corners``.
      - Row ``ripple_hold`` (bench ``hold``, ff_hot): missed at 44 uV/ms,
        listed in signoff/pending with three attempts (design notes 6.7).
-       ``make ripple-corners`` is recorded in ``runs/ripple_corners.log``
-       where it was run (section 5).
+       ``make ripple-corners`` was not run in this work. Three samples at
+       ss_cold settled to 46 and 49 uV after seven periods in a scratch run
+       (row ``ripple_settle``, 35 us).
    * - L1
      - The loop compares levels on both sides of a signal step. A full-scale
        step at a half-period start moves the correction by about 2 mV at the
@@ -346,7 +351,9 @@ on their schematics.
        wake.
      - moderate
      - The loop's first update comes at E0 + 2T, with ready.
-     - Row ``wake_mismatch`` (3 samples at tt): WAKE_CI against 20 us,
+     - Row ``wake_mismatch`` (3 samples at tt): 20.6 to 25.4 us against 20 us
+       (scratch run, ``signoff sim signoff/apuchop.toml chain --corner tt
+       --samples 3``),
        listed in signoff/pending. The model shows the same: its wake search
        with 1 mV of raw offset finds no settled output.
    * - L3
