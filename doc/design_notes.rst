@@ -349,7 +349,8 @@ signoff/apuchop.toml --only faults``) the R2 fault's run of the row took 39 s
 of wall time and failed at every corner.
 
 The drift deck ran 17.5 us at each temperature and averaged the output from
-7.5 to 17.5 us. The chop waveform of section 3.9 shows every one-period
+7.5 to 17.5 us. (With the ripple-reduction loop the window later moved to
+7.5 to 12.5 us, a period between two hold updates, section 6.5.) The chop waveform of section 3.9 shows every one-period
 average settled 2.5 us after the clock starts, and the drift clock starts at
 2.5 us, so each temperature now runs 10 us and the offset is the average from
 5 to 10 us. The unchopped offset comes from the two halves of that period. Two
@@ -533,8 +534,14 @@ The chop deck runs 57.5 us with the loop settling in its zero segment. With a
 and read the same figures within 4 nV (offset -0.0102 against -0.0116 uV,
 gain and output common mode to five digits). A 25 ns bound saved only 11 s
 more. The clock generator of the deck is rounded by 1 kOhm and 1 pF, which
-cured the step stop of section 3.7, and the chain, rewake and drift decks now
-take the same rounding and bound.
+cured the step stop of section 3.7. The chain, rewake and drift decks now
+take the same bound, and the chain and rewake decks round their clock and pd
+sources the same way: with the bound alone the chain run at tt stopped on
+'timestep too small' at node vcm just after the pd release, as in section
+3.7, and with the rounded pd it read the same figures as with 2 ns (wake
+15.22 us, reading -0.200 %). The hold bench takes the bound too, with its
+bias and reset stepped over 100 ns at the power-down entry, after one run
+with 20 ns steps stopped there at node vcm.
 
 6.7 Hold drift in power-down
 ----------------------------
