@@ -177,7 +177,7 @@ xtrnn  in     tg   ib   vss  sg13_hv_nmos w=4u l=0.45u ng=1
 xtrnp  in     tgb  ib   avdd sg13_hv_pmos w=8u l=0.4u  ng=1
 * The hold keeps its level in power-down, so the transfer pMOS stay more
 * than 1 V off there. After power-up it is held at vbp until the first
-* update (see below).
+* update (power-on flag above).
 xcha   ia     vss  cap_cmim w=58.5u l=58.5u                   $ 5.1 pF, sets the loop gain with Gm3 and Gm4
 xchb   ib     vss  cap_cmim w=58.5u l=58.5u
 xprea  ia     preb vbp  avdd sg13_hv_pmos w=1u l=4u  ng=1    $ long: off at Vgs = 0 in power-down, where vbp is at avdd
