@@ -279,10 +279,10 @@ on their schematics.
        sampling pairs, Gm3 chopped inside its folded cascode, an integrator
        and a hold copied in the CH1 gap before each ph1.
      - Row ``ripple`` (10 samples at tt, both common modes, loop settled
-       at zero input): 1.5 to 39.8 uV at the input against 50 uV over the 20
-       runs of a scratch run at tt (``signoff sim signoff/apuchop.toml chop
-       --corner tt``, hold of 5.8 pF), and 13.7 to 16.3 uV on samples 1 to 3
-       at vicm 1.1 V with the final loop. Before and
+       at zero input): 0.5 to 19.8 uV at the input against 50 uV over the 20
+       runs, in the clean-clone CI run of commit b513233 (read from its run
+       folders before it ended). Row ``ripple_settle`` there: 20 to 30 us at
+       tt. Before and
        after on the same seeds at tt, vicm 0.6 V
        (``runs/ripple_before_after.log``): the landed design read 140 to
        1531 uV of ripple. Rows ``ripple_settle`` (3 samples, every corner)
@@ -305,8 +305,10 @@ on their schematics.
        constant over every period that starts on a ph1 start. The chop,
        drift and model decks read their averages over such periods.
      - Rows ``offset_mismatch``, ``gain_mismatch`` and ``offset_duty`` with
-       the loop acting, in the same scratch run at tt: -7.7 to 7.5 uV,
-       19.959 to 19.977 and -9.8 to 4.8 uV. ``drift`` reads its
+       the loop acting, in the same CI run at tt: offset -7.6 to 7.4 uV, gain
+       19.96 to 19.98; offset_duty -9.8 to 4.8 uV in a scratch run with the
+       hold of 5.8 pF. Rows ``read`` and ``wake`` at the three corners in the
+       CI run: -0.18 to -0.22 % and 15.15 to 15.21 us. ``drift`` reads its
        offsets over the period from 7.5 to 12.5 us.
    * - P5
      - Gm3's offset, demodulated by a chopper after it, leaves a triangle
