@@ -42,8 +42,9 @@ correction is constant over every period that starts on a ph1 start and no
 one-period average moves while the loop converges. Gm4, an nMOS pair in stage
 1, turns the hold into a differential current at la and lb (above CH2p, where
 the loads' own mismatch is chopped), and returns its common-mode pull at xa
-and xb. The loop removes 0.43 to 0.58 of the remaining raw offset in each
-period (row rrl_fraction), is frozen from the output reset until one whole
+and xb. The loop removes about half of the remaining raw offset in each
+period (row rrl_fraction, 0.50 at tt, 0.43 at ss_cold and 0.58 at ff_hot in
+`signoff sim signoff/apuchop.toml rrl`, core extracted), is frozen from the output reset until one whole
 period after it opens, and keeps its hold through power-down. After
 power-up the hold is tied to vbp until the loop's first update.
 
