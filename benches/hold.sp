@@ -3,9 +3,10 @@ apuchop hold -- drift of the held ripple correction in power-down
 * hold.sp -- drift of the held ripple correction in power-down
 * ============================================================================
 * As in the loop's block bench, the sampling inputs see a square wave while
-* the amplifier runs with both choppers held straight, here 0.1 V, so three
-* updates set the hold about 75 mV apart. The output shift over those updates
-* gives the input-referred correction per volt of hold difference. The square
+* the amplifier runs with both choppers held straight, here 30 mV, so three
+* updates of the fast gear set the hold about 80 mV apart. The output shift
+* over those updates gives the input-referred correction per volt of hold
+* difference. The square
 * wave then stops, so the integrator comes back to the hold as in a settled
 * loop, the clock stops low, and the bias goes off with the output reset on,
 * as in power-down. After the entry the hold settles for some 40 us, while
@@ -15,7 +16,7 @@ apuchop hold -- drift of the held ripple correction in power-down
 .include spice/core.spice
 
 .param vicm=1.1
-.param ampl=0.1
+.param ampl=0.03
 .param tper=5u
 .param tsleep=33u
 

@@ -1,18 +1,22 @@
-apuchop rrl -- per-period fraction of the ripple-reduction loop
+apuchop rrl -- per-period fractions of the ripple-reduction loop
 * ============================================================================
-* rrl.sp -- per-period fraction of the ripple-reduction loop
+* rrl.sp -- per-period fractions of the ripple-reduction loop
 * ============================================================================
 * The loop is opened at the sampling inputs, which see a square wave of
 * +ampl in ph1 and -ampl in ph2, as a raw offset of ampl/21 leaves at the
 * outputs. The amplifier runs with both choppers held straight, so each hold
 * update moves its output by -k ampl, and k follows from two outputs taken
-* just before successive updates. rst opens at the first ph2 start, as the
-* sequencer opens the output reset, so the loop is frozen until the second
-* ph1 and the first update (at 12.5 us) is read.
+* just before successive updates. rst opens early in the first ph2, as the
+* sequencer opens the output reset at a ph2 start, so the loop is frozen
+* until the second ph1 and the first update comes at 12.5 us, in the fast
+* gear. The run goes on through the gear change to three updates in the slow
+* gear. The release sits 200 ns after the clock edge, because with the 10 ns
+* step bound the two edges together stopped the run at tt on a too small
+* timestep.
 .include spice/core.spice
 
 .param vicm=1.1
-.param ampl=0.02
+.param ampl=0.01
 .param tper=5u
 
 * ----------------------------------------------------------------------------
@@ -40,7 +44,7 @@ xben   en_d   dvdd dvdd 0 sg13g2_buf_1
 xien   en_db  en_d dvdd 0 sg13g2_inv_1
 xlen   en_d   en_db en_h en_hb dvdd avdd 0 apuchop_lshift
 xlbias en_d   en_db ben benb dvdd avdd 0 apuchop_lshift
-vrst   rstg   0 pwl(0 {dvdd} 5.01u {dvdd} 5.03u 0)
+vrst   rstg   0 pwl(0 {dvdd} 5.2u {dvdd} 5.22u 0)
 rrst   rstg   rsts 1k
 crst   rsts   0 1p
 xbrst  rst_d  rsts dvdd 0 sg13g2_buf_1
@@ -76,19 +80,31 @@ bhold vhold 0 v=v(ia)-v(ib)
 bcm   vhcm  0 v=(v(ia)+v(ib))/2
 
 * ----------------------------------------------------------------------------
-* Output before the first and second updates
+* Output just before each update, from the first at 12.5 us
 * ----------------------------------------------------------------------------
-.meas tran v_before find  v(vdiff) at=12.4u
-.meas tran v_after  find  v(vdiff) at=17.4u
-.meas tran h_before find  v(vhold) at=12.4u
-.meas tran h_after  find  v(vhold) at=17.4u
-.meas tran hold_cm_v find v(vhcm) at=17.4u
-.meas tran rrl_fraction param='-(v_after-v_before)/ampl'
-.meas tran hold_step_mv param='1e3*(h_after-h_before)'
+.meas tran v1 find v(vdiff) at=12.4u
+.meas tran v2 find v(vdiff) at=17.4u
+.meas tran v3 find v(vdiff) at=22.4u
+.meas tran v4 find v(vdiff) at=27.4u
+.meas tran v5 find v(vdiff) at=32.4u
+.meas tran v6 find v(vdiff) at=37.4u
+.meas tran v7 find v(vdiff) at=42.4u
+.meas tran v8 find v(vdiff) at=47.4u
+.meas tran v9 find v(vdiff) at=52.4u
+.meas tran hold_cm_v find v(vhcm) at=52.4u
+
+* An update counts as fast where it moves the output by more than a tenth of
+* ampl. The slow fraction is read from the last update, three after the
+* nominal gear change.
+.meas tran rrl_fast param='-(v2-v1)/ampl'
+.meas tran rrl_slow param='-(v9-v8)/ampl'
+.meas tran fast_updates param='(abs(v2-v1) > ampl/10) + (abs(v3-v2) > ampl/10)
++ + (abs(v4-v3) > ampl/10) + (abs(v5-v4) > ampl/10) + (abs(v6-v5) > ampl/10)
++ + (abs(v7-v6) > ampl/10) + (abs(v8-v7) > ampl/10) + (abs(v9-v8) > ampl/10)'
 
 .options method=gear maxord=2 reltol=5e-4
 .save v(vdiff) v(vhold) v(vhcm)
-.tran 2n 17.5u
+.tran 2n 52.5u 0 10n
 .control
 optran 0 0 0 2n 10u 5u
 run
