@@ -30,8 +30,9 @@ build/layout/apuchop_core.gds: layout/core.py
 # ----------------------------------------------------------------------------
 # Main job: the whole circuit reads 20 mV at the typical corner
 # ----------------------------------------------------------------------------
+# The nominal part alone: the mismatch samples of the chain rows run in CI.
 chain: build
-	signoff sim signoff/apuchop.toml chain --corner tt
+	signoff sim signoff/apuchop.toml chain --corner tt --samples 0
 
 # ----------------------------------------------------------------------------
 # Tests and sign-off
@@ -149,6 +150,25 @@ mismatch30: build
 	    --at duty=0.5 --schematic -j 4 --out build/signoff/mismatch30; \
 	$(PYTHON) scripts/mismatch_summary.py build/signoff/mismatch30/spec/values.csv; \
 	} 2>&1 | tee runs/mismatch30.log
+
+# Gain, offset and step ripple with the signal steps 1.5 us and 3.5 us after
+# a ph1 start, against the bench's own placing at the ph1 start. Every other
+# parameter of the chop rows is pinned, so each placing runs once at each
+# common mode.
+.PHONY: step-placing
+step-placing: build
+	@mkdir -p runs
+	signoff sim signoff/apuchop.toml chop --corner tt --samples 0 --at tstep=1.5u,3.5u \
+	    --at vicm=0.6,1.1 --at duty=0.5 --at tz=37.5u --at vdd=3.3 -j 2 \
+	    --out build/signoff/step-placing 2>&1 | tee runs/step_placing.log
+
+# Second wake with the loop's hold kept through 10 us of power-down, on
+# trailing and on aligned windows, three mismatch samples at tt
+.PHONY: wake-kept
+wake-kept: build
+	@mkdir -p runs
+	signoff sim signoff/apuchop.toml wake_kept --corner tt --samples 3 -j 3 \
+	    --out build/signoff/wake-kept 2>&1 | tee runs/wake_kept.log
 
 # ----------------------------------------------------------------------------
 # Model records

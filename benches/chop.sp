@@ -28,12 +28,12 @@ cclk clks 0    1p
 * ----------------------------------------------------------------------------
 * Shunt drop of 0, +20 mV and -20 mV
 * ----------------------------------------------------------------------------
-* Each step comes 1 us before a ph2 start. The loop compares the live output
-* with the level held from the other half, so a step moves its correction,
-* by an amount that depends on where in the period it falls. At tt this
-* placing reads the gain as without the loop (19.965), a step at a ph1 start
-* read it 0.5 % low and one inside ph2 0.36 % high.
-.param tstep=1.5u
+* Each step comes at a ph1 start, at tz and tz + 2 tper, where it moves the
+* ripple-reduction correction most: the loop integrates what the step leaves
+* in the rest of that half period, and the next half does not take it back.
+* The gain row is read at this placing so that it carries the step's
+* correction. tstep moves the steps later into the period.
+.param tstep=0
 vip ip0 0 pwl(0 {vicm} {tz+tstep} {vicm} {tz+tstep+100n} {vicm+0.01}
 + {tz+2*tper+tstep} {vicm+0.01} {tz+2*tper+tstep+100n} {vicm-0.01})
 vin in0 0 pwl(0 {vicm} {tz+tstep} {vicm} {tz+tstep+100n} {vicm-0.01}

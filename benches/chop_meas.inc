@@ -48,3 +48,22 @@ bcm   vcmo  0 v=(v(outp)+v(outn))/2
 .meas tran rip1 param='rip1_max-vzero >= vzero-rip1_min ? rip1_max-vzero : vzero-rip1_min'
 .meas tran rip2 param='rip2_max-vzero >= vzero-rip2_min ? rip2_max-vzero : vzero-rip2_min'
 .meas tran ripple_uv param='0*vend + 1e6*(rip1 >= rip2 ? rip1 : rip2)/abs(gain)'
+
+* ----------------------------------------------------------------------------
+* Step ripple: the same reading over the +20 mV and -20 mV windows
+* ----------------------------------------------------------------------------
+.meas tran rip3_max max v(vdiff) from={tz+1.5*tper-tlast} to={tz+1.5*tper}
+.meas tran rip3_min min v(vdiff) from={tz+1.5*tper-tlast} to={tz+1.5*tper}
+.meas tran rip4_max max v(vdiff) from={tz+2*tper-tlast}   to={tz+2*tper}
+.meas tran rip4_min min v(vdiff) from={tz+2*tper-tlast}   to={tz+2*tper}
+.meas tran rip5_max max v(vdiff) from={tz+3.5*tper-tlast} to={tz+3.5*tper}
+.meas tran rip5_min min v(vdiff) from={tz+3.5*tper-tlast} to={tz+3.5*tper}
+.meas tran rip6_max max v(vdiff) from={tz+4*tper-tlast}   to={tz+4*tper}
+.meas tran rip6_min min v(vdiff) from={tz+4*tper-tlast}   to={tz+4*tper}
+.meas tran rip3 param='rip3_max-vplus >= vplus-rip3_min ? rip3_max-vplus : vplus-rip3_min'
+.meas tran rip4 param='rip4_max-vplus >= vplus-rip4_min ? rip4_max-vplus : vplus-rip4_min'
+.meas tran rip5 param='rip5_max-vminus >= vminus-rip5_min ? rip5_max-vminus : vminus-rip5_min'
+.meas tran rip6 param='rip6_max-vminus >= vminus-rip6_min ? rip6_max-vminus : vminus-rip6_min'
+.meas tran rip_plus  param='rip3 >= rip4 ? rip3 : rip4'
+.meas tran rip_minus param='rip5 >= rip6 ? rip5 : rip6'
+.meas tran step_ripple_uv param='0*vend + 1e6*(rip_plus >= rip_minus ? rip_plus : rip_minus)/abs(gain)'

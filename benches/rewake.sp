@@ -22,12 +22,12 @@ cpd pds 0 1p
 
 .control
 optran 0 0 0 2n 10u 5u
-save v(outp) v(outn) v(pd) v(xdut.out_rst) v(vcmr) v(vcm) i(vavdd) i(vdvdd)
+save v(outp) v(outn) v(pd) v(xdut.out_rst) v(vcmr) v(vcm) i(vavdd) i(vdvdd) v(clk)
 tran 2n 30u 0 10n
 let vout = v(outp) - v(outn)
 let vocm = (v(outp) + v(outn)) / 2
 let ivcm = (v(vcmr) - v(vcm)) / 1k
 let isupply = i(vavdd) + i(vdvdd)
-wrdata chain.txt vout vocm v(pd) v(xdut.out_rst) ivcm isupply
+wrdata chain.txt vout vocm v(pd) v(xdut.out_rst) ivcm isupply v(clk)
 .endc
 .end

@@ -9,10 +9,10 @@ import sys
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import wave  # noqa: E402
 
-COLUMNS = ["vout", "vocm", "pd", "rst", "ivcm", "isupply"]
+COLUMNS = ["vout", "vocm", "pd", "rst", "ivcm", "isupply", "clk"]
 
 
-def measure(path, period, vin, gain, dvdd, settle, window=1e-6):
+def measure(path, period, vin, gain, dvdd, settle, window=1e-6, wake_name="wake", aligned=False):
     time, data = wave.read_columns(path, COLUMNS)
 
     releases = wave.crossings(time, data["pd"], dvdd / 2, -1)
@@ -25,9 +25,13 @@ def measure(path, period, vin, gain, dvdd, settle, window=1e-6):
     figures = {
         "read_error_pct": 100.0 * (final / ideal - 1.0),
         "vocm_v": wave.settled_average(time, data["vocm"], period, 1),
-        "wake_us": 1e6 * wave.wake_time(time, data["vout"], release, period, final, 0.005),
+        f"{wake_name}_us": 1e6 * wave.wake_time(time, data["vout"], release, period, final, 0.005),
         "iactive_ma": -1e3 * wave.settled_average(time, data["isupply"], period, 1),
     }
+    if aligned:
+        edges = wave.crossings(time, data["clk"], dvdd / 2, 1)
+        figures[f"{wake_name}_aligned_us"] = 1e6 * wave.aligned_wake_time(
+            time, data["vout"], edges, release, final, 0.005)
 
     rises = wave.crossings(time, data["rst"], dvdd / 2, 1)
     falls = wave.crossings(time, data["rst"], dvdd / 2, -1)
@@ -51,6 +55,10 @@ def main():
     parser.add_argument("--gain", type=float, default=20.0)
     parser.add_argument("--settle", type=float, default=1e-6,
                         help="time after the reset closes before the vcm current counts")
+    parser.add_argument("--aligned", action="store_true",
+                        help="also read the wake on one-period windows from each rising clk edge")
+    parser.add_argument("--wake-name", default="wake",
+                        help="stem of the two wake figures, NAME_us and NAME_aligned_us")
     args = parser.parse_args()
     try:
         dvdd = float(os.environ["SIGNOFF_DVDD"])
@@ -60,7 +68,8 @@ def main():
     if not os.path.isabs(path) and "SIGNOFF_DIR" in os.environ:
         path = os.path.join(os.environ["SIGNOFF_DIR"], path)
     try:
-        figures = measure(path, args.period, args.vin, args.gain, dvdd, args.settle)
+        figures = measure(path, args.period, args.vin, args.gain, dvdd, args.settle,
+                          wake_name=args.wake_name, aligned=args.aligned)
     except wave.WaveError as error:
         sys.exit(f"chain_post: {error}")
     for name, value in figures.items():

@@ -146,6 +146,33 @@ def wake_time(time, values, release, period, final, tolerance, step=None):
     return last_outside + step - release
 
 
+def aligned_wake_time(time, values, edges, release, final, tolerance):
+    """Time from release to the end of the first window between successive
+    edges after release from which every later window's average stays within
+    tolerance (a fraction) of final."""
+    if final == 0:
+        raise WaveError("final value is zero, so a relative tolerance has no meaning")
+    starts = [edge for edge in edges if edge > release]
+    if len(starts) < 2:
+        raise WaveError("fewer than two clock edges after the release, so no aligned window")
+    integral = cumulative_integral(time, values)
+    band = abs(final) * tolerance
+    windows = list(zip(starts, starts[1:]))
+    settled = len(windows)
+    for index in reversed(range(len(windows))):
+        begin, end = windows[index]
+        mean = (value_at(time, integral, end) - value_at(time, integral, begin)) / (end - begin)
+        if abs(mean - final) > band:
+            break
+        settled = index
+
+    # Settling in the last window is refused, because no later window shows
+    # that it stays.
+    if settled >= len(windows) - 1:
+        raise WaveError("output never settles on aligned windows within the waveform")
+    return windows[settled][1] - release
+
+
 def largest_window_average(time, values, start, stop, window, step=None):
     """Largest magnitude of the moving average over window inside [start, stop].
 

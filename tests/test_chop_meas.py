@@ -17,7 +17,7 @@ FIGURE = re.compile(r"^(\w+)\s*=\s*(\S+)", re.M)
 # ----------------------------------------------------------------------------
 # Helpers
 # ----------------------------------------------------------------------------
-def run_case(tmp_path, common=None, difference=None, text=None, spike=None):
+def run_case(tmp_path, common=None, difference=None, text=None, spike=None, spiken=None):
     """Run the case deck with its level lines replaced, return the figures."""
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice is not installed, so the measurements cannot run")
@@ -32,6 +32,9 @@ def run_case(tmp_path, common=None, difference=None, text=None, spike=None):
     if spike is not None:
         text = replace(text, r"^\.param spike_at=.*$",
                        ".param spike_at={}  spike_v={}".format(*spike))
+    if spiken is not None:
+        text = replace(text, r"^\.param spiken_at=.*$",
+                       ".param spiken_at={}  spiken_v={}".format(*spiken))
 
     deck = tmp_path / "chop_meas_case.sp"
     deck.write_text(text)
@@ -112,6 +115,40 @@ def test_known_ripple(tmp_path):
 def test_ripple_takes_the_late_extreme(tmp_path, spike, deviation):
     figures = run_case(tmp_path, spike=spike)
     assert figures["ripple_uv"] == pytest.approx(deviation / 19.95 * 1e6, rel=0.02)
+    assert figures["step_ripple_uv"] == pytest.approx(1.0e-3 / 19.95 * 1e6, rel=1e-3)
+
+
+# ----------------------------------------------------------------------------
+# Step ripple: the period after each step, larger of the two
+# ----------------------------------------------------------------------------
+def test_known_step_ripple(tmp_path):
+    figures = run_case(tmp_path)
+    assert figures["step_ripple_uv"] == pytest.approx(1.0e-3 / 19.95 * 1e6, rel=1e-3)
+
+
+# A spike on outp moves vdiff with its sign, one on outn against it. The plus
+# window is 5 to 6 us and the minus window 7 to 8 us.
+@pytest.mark.parametrize("spike, spiken", [
+    (("5.35u", 0.4e-3), ("7.85u", 0.7e-3)),     # minus window larger, below
+    (("5.35u", 0.7e-3), ("7.85u", 0.4e-3)),     # plus window larger, above
+    (("5.85u", -0.4e-3), ("7.35u", -0.7e-3)),   # minus window larger, above
+    (("5.85u", -0.7e-3), ("7.35u", -0.4e-3)),   # plus window larger, below
+])
+def test_step_ripple_takes_the_larger_window(tmp_path, spike, spiken):
+    figures = run_case(tmp_path, spike=spike, spiken=spiken)
+    assert figures["step_ripple_uv"] == pytest.approx(1.7e-3 / 19.95 * 1e6, rel=0.01)
+    assert figures["ripple_uv"] == pytest.approx(1.0e-3 / 19.95 * 1e6, rel=1e-3)
+
+
+# A spike inside a window still moves its average by 0.8 mV x 11 ns / 1 us.
+@pytest.mark.parametrize("spike, spiken, deviation", [
+    (("4.35u", 0.8e-3), ("6.85u", 0.8e-3), 1.0e-3),         # late in the step periods
+    (("5.05u", 0.8e-3), ("7.55u", -0.8e-3), 1.0088e-3),     # early in a half of either window
+    (("8.35u", 0.8e-3), ("3.85u", 0.8e-3), 1.0e-3),         # after the run, and in the zero window
+])
+def test_step_ripple_ignores_other_instants(tmp_path, spike, spiken, deviation):
+    figures = run_case(tmp_path, spike=spike, spiken=spiken)
+    assert figures["step_ripple_uv"] == pytest.approx(deviation / 19.95 * 1e6, rel=1e-3)
 
 
 # ----------------------------------------------------------------------------
@@ -120,12 +157,12 @@ def test_ripple_takes_the_late_extreme(tmp_path, spike, deviation):
 def test_run_cut_short_fails(tmp_path):
     text = replace(CASE.read_text(), r"^\.tran .*$", ".tran 5n {tz+3*tper}")
     figures = run_case(tmp_path, text=text)
-    for name in ("gain", "offset_uv", "vocm_v", "ripple_uv"):
+    for name in ("gain", "offset_uv", "vocm_v", "ripple_uv", "step_ripple_uv"):
         assert figures.get(name) == "failed", name
 
 
 def test_missing_output_fails(tmp_path):
     text = replace(CASE.read_text(), r"^eoutn .*$", "")
     figures = run_case(tmp_path, text=text)
-    for name in ("gain", "offset_uv", "vocm_v", "ripple_uv"):
+    for name in ("gain", "offset_uv", "vocm_v", "ripple_uv", "step_ripple_uv"):
         assert not isinstance(figures.get(name), float), name

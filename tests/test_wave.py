@@ -112,6 +112,64 @@ def test_wake_fails_on_zero_final():
 
 
 # ----------------------------------------------------------------------------
+# Wake on aligned windows
+# ----------------------------------------------------------------------------
+# Edges at 1 us + n x 5 us, so window n runs from 1 us + n x 5 us.
+EDGES = [1e-6 + index * PERIOD for index in range(9)]
+
+
+def window_levels(levels, stop=45e-6):
+    """0.4 V, off by levels[n] (relative) over the window from EDGES[n]."""
+    step = 10e-9
+    time = [index * step for index in range(int(stop / step) + 1)]
+    values = []
+    for instant in time:
+        index = int((instant - EDGES[0]) // PERIOD)
+        values.append(0.4 * (1 + levels.get(index, 0.0)))
+    return time, values
+
+
+@pytest.mark.parametrize("levels, end", [
+    ({2: 0.006}, 21e-6),
+    ({2: -0.006}, 21e-6),
+    ({2: 0.006, 3: 0.0049}, 21e-6),
+    ({2: 0.0049, 3: 0.006}, 26e-6),
+    ({}, 6e-6),
+])
+def test_aligned_wake_ends_with_the_first_settled_window(levels, end):
+    time, values = window_levels(levels)
+    wake = wave.aligned_wake_time(time, values, EDGES, 0.5e-6, 0.4, 0.005)
+    assert wake == pytest.approx(end - 0.5e-6, abs=1e-9)
+
+
+def test_aligned_wake_starts_after_the_release():
+    # the window from 1 us is off, but the release comes at 2 us
+    time, values = window_levels({0: 0.01})
+    wake = wave.aligned_wake_time(time, values, EDGES, 2e-6, 0.4, 0.005)
+    assert wake == pytest.approx(11e-6 - 2e-6, abs=1e-9)
+
+
+def test_aligned_wake_refuses_the_last_window_alone():
+    # the last whole window runs from 36 us to 41 us
+    time, values = window_levels({6: 0.01})
+    with pytest.raises(wave.WaveError):
+        wave.aligned_wake_time(time, values, EDGES, 0.5e-6, 0.4, 0.005)
+
+
+@pytest.mark.parametrize("edges", [[], [30e-6], [0.2e-6, 0.4e-6]])
+def test_aligned_wake_fails_without_two_edges_after_release(edges):
+    time, values = window_levels({})
+    with pytest.raises(wave.WaveError):
+        wave.aligned_wake_time(time, values, edges, 0.5e-6, 0.4, 0.005)
+
+
+def test_aligned_wake_fails_on_zero_final():
+    time, values = window_levels({})
+    with pytest.raises(wave.WaveError):
+        wave.aligned_wake_time(time, values, EDGES, 0.5e-6, 0.0, 0.005)
+
+
+# ----------------------------------------------------------------------------
 # Largest window average
 # ----------------------------------------------------------------------------
 

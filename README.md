@@ -232,7 +232,7 @@ On a fresh clone:
 
 | Command | Does |
 |---|---|
-| `make chain` | builds the sequencer netlist and runs the chain bench at tt, printing the reading error, output common mode, wake time and active current |
+| `make chain` | builds the sequencer netlist and runs the chain bench at tt on the nominal part, printing the reading error, output common mode, wake time on trailing and on aligned windows, and active current |
 | `make check` | builds from source, runs the project's tests and the core's own layout checks, then `signoff run` on each configuration in `signoff/` |
 | `make layout` | draws the core into `build/layout/apuchop_core.gds` |
 | `make layout-checks` | compares the drawn fingers with the schematic and measures the LU.b tie distance and the wide-metal spacing on the drawn core |
@@ -252,6 +252,8 @@ These longer runs stay outside CI, and each writes its log into `runs/`.
 | `make model-burst` | the model through a burst of pd pulses (`runs/model_burst.log`) |
 | `make model-ripple` | the model's settled ripple on three mismatch samples at the three corners (`runs/model_ripple.log`) |
 | `make ripple-corners` | the chop bench with the loop settled, 10 samples at ss_cold and ff_hot, both common modes (`runs/ripple_corners.log`) |
+| `make step-placing` | the chop bench at tt, nominal part, both common modes, with the signal steps 1.5 us and 3.5 us after a ph1 start, for the gain, offset and step ripple at other placings (`runs/step_placing.log`) |
+| `make wake-kept` | a second wake after 10 us of power-down with the loop's hold kept, on trailing and on aligned windows, three mismatch samples at tt (`runs/wake_kept.log`) |
 | `make ripple-plot` | the output of one mismatch sample at tt over the start of chopping and the end of the zero segment (`doc/ripple.png`); needs matplotlib |
 | `make plots` | rewrites the tables of `doc/datasheet.rst` and its plots in `doc/` from a sign-off run folder (`SIGNOFF_RUN`, default `build/signoff/apuchop`); needs matplotlib, which CI does not install |
 
