@@ -30,10 +30,10 @@ rsn   in0 inn 20
 * ----------------------------------------------------------------------------
 xbias  avdd 0 avdd 0 vbp vbpc vbn vbnc vbnf apuchop_bias
 xrnet  inp inn sump sumn outp outn 0 apuchop_rnet
-* Gm4's inputs ia and ib are both tied to vbp, where the loop's hold sits,
+* Gm4's inputs ia and ib are both tied to vbpc, where the loop's hold sits,
 * so its pair is balanced and adds no correction.
 xcore  avdd 0 sump sumn o1p o1n avdd 0 0 avdd avdd 0 0 avdd cmc
-+ vbp vbpc vbnc vbnf vbp vbp apuchop_core
++ vbp vbpc vbnc vbnf vbpc vbpc apuchop_core
 xcmfb  outp outn vcm cmc vbp vbpc vbnc avdd 0 apuchop_cmfb
 xst2   o1p o1n outp outn vcm 0 avdd avdd vbn avdd 0 apuchop_stage2
 xclp   outp 0 cap_cmim w=36.5u l=36.5u

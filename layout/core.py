@@ -52,16 +52,24 @@ DEVICES = [
     ("xc2p4",  "xst1.xc2p4",  "p", 16, 0.4,   4, "lb",   "c2b",  "ka"),
     ("xpca",   "xst1.xpca",   "p", 64, 4,    16, "o1p",  "vbpc", "ka"),
     ("xpcb",   "xst1.xpcb",   "p", 64, 4,    16, "o1n",  "vbpc", "kb"),
-    ("xg4a",   "xst1.xg4a",   "n",  8, 4,     2, "la",   "ia",   "s4"),
-    ("xg4b",   "xst1.xg4b",   "n",  8, 4,     2, "lb",   "ib",   "s4"),
-    ("xg4t",   "xst1.xg4t",   "n",  8, 8,     2, "s4",   "vbs",  "vss"),
-    ("xg4pa",  "xst1.xg4pa",  "p",  4, 4,     1, "xa",   "vbp",  "avdd"),
-    ("xg4pb",  "xst1.xg4pb",  "p",  4, 4,     1, "xb",   "vbp",  "avdd"),
+    ("xg4ta",  "xst1.xg4ta",  "p", 2.8, 4,    1, "s4",   "vbp",  "avdd"),
+    ("xg4tb",  "xst1.xg4tb",  "p", 2.8, 4,    1, "s4",   "vbp",  "avdd"),
+    ("xg4a1",  "xst1.xg4a1",  "p",  4, 4,     1, "xa",   "ia",   "s4"),
+    ("xg4b1",  "xst1.xg4b1",  "p",  4, 4,     1, "xb",   "ib",   "s4"),
+    ("xg4b2",  "xst1.xg4b2",  "p",  4, 4,     1, "xb",   "ib",   "s4"),
+    ("xg4a2",  "xst1.xg4a2",  "p",  4, 4,     1, "xa",   "ia",   "s4"),
+    ("xg4ra",  "xst1.xg4ra",  "n", 2.8, 8,    1, "xa",   "vbs",  "vss"),
+    ("xg4rb",  "xst1.xg4rb",  "n", 2.8, 8,    1, "xb",   "vbs",  "vss"),
     ("dum1",   "dummy",       "p", 48, 2,     8, "avdd", "avdd", "avdd"),
     ("dum2",   "dummy",       "p", 48, 2,     8, "avdd", "avdd", "avdd"),
     ("dum3",   "dummy",       "p", 48, 2,     8, "avdd", "avdd", "avdd"),
     ("dum4",   "dummy",       "p", 48, 2,     8, "avdd", "avdd", "avdd"),
+    ("dum5",   "dummy",       "p",  4, 4,     1, "s4",   "s4",   "s4"),
+    ("dum6",   "dummy",       "p",  4, 4,     1, "s4",   "s4",   "s4"),
 ]
+
+# Gm4's pair sits in wells of its own, tied to its source s4
+BODY = {name: "s4" for name in ("xg4a1", "xg4b1", "xg4b2", "xg4a2", "dum5", "dum6")}
 
 # ----------------------------------------------------------------------------
 # Placement
@@ -69,18 +77,20 @@ DEVICES = [
 # Rows from the top, units from the left, symmetric about x = 0. "~xtail" is
 # a gap as wide as xtail, so each CH1 nMOS sits straight above its pMOS twin.
 # The sinks are too long to share a row and are stacked in the same
-# orientation with xrefn between them. Gm4's nMOS pair cannot share the
-# loads' well, so it sits with its tail at the centre of n1, the nMOS row
-# nearest the la and lb track. Flipped units have their source strap on top.
+# orientation with xrefn between them. Gm4's pair needs wells apart from the
+# avdd well, so it sits at the centre of n1 as A B B A between dummies, with
+# its returns beside it and its tail split over the ends of p6, so that s4
+# stays in c6. Flipped units have their source strap on top.
 ROWS = [
     ("n0", ["xn1", "xn3", "~xtail", "xn4", "xn2"]),
     ("p1", ["xp1", "xp3", "xtail", "xp4", "xp2"]),
     ("p2", ["dum1", "xina1", "xinb1", "dum2"]),
     ("p3", ["dum3", "xinb2", "xina2", "dum4"]),
-    ("p4", ["xg4pa", "xrefp", "xg4pb"]),
+    ("p4", ["xrefp"]),
     ("p5", ["xlda", "xrefpc", "xldb"]),
-    ("p6", ["xpca", "xc2p1", "xc2p3", "xc2p4", "xc2p2", "xpcb"]),
-    ("n1", ["xfca", "xc2n1", "xc2n3", "xg4a", "xg4t", "xg4b", "xc2n4", "xc2n2", "xfcb"]),
+    ("p6", ["xg4ta", "xpca", "xc2p1", "xc2p3", "xc2p4", "xc2p2", "xpcb", "xg4tb"]),
+    ("n1", ["xfca", "xc2n1", "xc2n3", "xg4ra", "dum5", "xg4a1", "xg4b1", "xg4b2", "xg4a2",
+            "dum6", "xg4rb", "xc2n4", "xc2n2", "xfcb"]),
     ("n2", ["xscsa", "xrefc", "xscsb"]),
     ("n3", ["xsnka"]),
     ("n4", ["xrefn"]),
@@ -93,7 +103,8 @@ MIRROR = {
     "xn1": "xn2", "xn3": "xn4", "xp1": "xp2", "xp3": "xp4",
     "xina1": "xinb1", "xinb2": "xina2", "xlda": "xldb", "xpca": "xpcb",
     "xc2p1": "xc2p2", "xc2p3": "xc2p4", "xfca": "xfcb", "xc2n1": "xc2n2",
-    "xc2n3": "xc2n4", "xscsa": "xscsb", "xg4a": "xg4b", "xg4pa": "xg4pb",
+    "xc2n3": "xc2n4", "xscsa": "xscsb", "xg4ta": "xg4tb", "xg4ra": "xg4rb",
+    "xg4a1": "xg4a2", "xg4b1": "xg4b2", "dum5": "dum6",
 }
 MIRROR_NET = {"sump": "sumn", "gp": "gn", "xa": "xb", "ya": "yb", "fa": "fb",
               "ka": "kb", "la": "lb", "o1p": "o1n", "ia": "ib"}
@@ -111,10 +122,10 @@ TRACKS = {
     "c1": ["gp", "s", "gn"],
     "c2": ["gp", "xa", "xb", "gn"],
     "c3": ["s", "vbp"],
-    "c4": ["xa xb", "rp"],
-    "c5": ["cmc", "vbs", "la lb", "vbpc", "c1b", "c2b"],
-    "c6": ["ka", "kb", "o1p o1n", "ia ib", "vbnf", "c1", "c2"],
-    "c7": ["fa", "xa", "xb", "fb", "vbs", "vbnc", "s4"],
+    "c4": ["rp"],
+    "c5": ["cmc", "vbs", "la lb", "vbpc", "c1b", "c2b", "vbp"],
+    "c6": ["ka", "kb", "o1p o1n", "ia", "ib", "s4", "vbnf", "c1", "c2"],
+    "c7": ["fa", "xa", "xb", "fb", "vbs", "vbnc"],
     "c8": ["ya yb", "rn", "vbs"],
     "c9": ["vbs"],
     "c10": ["yb", "vbs"],
@@ -134,7 +145,6 @@ DROPS = [
     ("xina1",  "s",  0.0, "c1"), ("xina1", "d", -4.5, "c2"), ("xina1", "g",  4.5, "c2"),
     ("xinb2",  "d", -6.5, "c2"), ("xinb2", "g",  6.5, "c2"), ("xinb2", "s",  0.0, "c3"),
     ("xrefp",  "g", -2.0, "c3"), ("xrefp", "d",  2.0, "c4"),
-    ("xg4pa",  "g", -1.0, "c3"), ("xg4pa", "d",  1.0, "c4"),
     ("xrefpc", "s",  0.0, "c4"), ("xrefpc", "g", -2.0, "c5"), ("xrefpc", "d", 2.0, "c5"),
     ("xlda",   "d",  6.0, "c5"), ("xlda",  "g", -6.0, "c5"),
     ("xpca",   "g", 20.0, "c5"), ("xpca",  "d", 25.0, "c6"), ("xpca",  "s", 30.0, "c6"),
@@ -143,8 +153,11 @@ DROPS = [
     ("xfca",   "d", -3.0, "c6"), ("xfca",  "g",  3.0, "c6"), ("xfca",  "s",  0.0, "c7"),
     ("xc2n1",  "g",  0.0, "c6"), ("xc2n1", "d", -0.7, "c7"), ("xc2n1", "s",  0.7, "c7"),
     ("xc2n3",  "g",  0.0, "c6"), ("xc2n3", "d", -0.7, "c7"), ("xc2n3", "s",  0.7, "c7"),
-    ("xg4a",   "d",  2.0, "c5"), ("xg4a",  "g", -2.0, "c6"), ("xg4a",  "s",  0.0, "c7"),
-    ("xg4t",   "g",  0.0, "c7"), ("xg4t",  "d", -4.0, "c7"), ("xg4t",  "d",  4.0, "c7"),
+    ("xg4ta",  "g",  1.0, "c5"), ("xg4ta", "d", -1.0, "c6"),
+    ("xg4a1",  "g",  1.4, "c6"), ("xg4a1", "s",  0.0, "c6"), ("xg4a1", "d", -1.4, "c7"),
+    ("xg4b1",  "g",  1.4, "c6"), ("xg4b1", "s",  0.0, "c6"), ("xg4b1", "d", -1.4, "c7"),
+    ("dum5",   "s",  0.0, "c6"),
+    ("xg4ra",  "d", -1.0, "c7"), ("xg4ra", "g",  1.0, "c7"),
     ("xscsa",  "d",  3.0, "c7"), ("xscsa", "g", -4.0, "c7"), ("xscsa", "s",  0.0, "c8"),
     ("xrefc",  "d",  0.0, "c7"), ("xrefc", "g", -1.5, "c7"), ("xrefc", "s",  1.5, "c8"),
     ("xsnka",  "d", -19.0, "c8"), ("xsnka", "g", 10.0, "c8"),
@@ -159,7 +172,7 @@ RISERS = [
     ("gp",  -22.46, "c1", "c2"),
     ("gn",   22.46, "c1", "c2"),
     ("s",     0.0,  "c1", "c3"),
-    ("vbp", -45.3,  "c0", "c3"),
+    ("vbp", -45.3,  "c0", "c5"),
     ("xa",  "left",  "c2", "c7"),
     ("xb",  "right", "c2", "c7"),
     ("yb",  "right", "c8", "c10"),
@@ -194,6 +207,8 @@ STRAP       = 0.30   # Metal1 straps
 RING_GAP    = 0.60   # strap box to tap ring
 RING_WIDTH  = 0.36
 UNIT_GAP    = 0.60   # ring to ring in a row
+ISLAND_GAP  = 2.40   # between two wells of their own (NW.b 0.62)
+ISLAND_EDGE = 1.60   # from such a well to an nMOS ring (NW.d1 0.62)
 MIN_INNER   = 4.00   # strap length of the smallest devices
 WIRE        = 0.30   # Metal2 and Metal3
 VIA         = 0.19
@@ -339,7 +354,11 @@ class Unit:
         d.text(TEXT, self.label, ax + self.width / 2, y(bottom + h / 2))
 
     def supply(self):
-        return "vss" if self.kind == "n" else "avdd"
+        return BODY.get(self.name, "vss" if self.kind == "n" else "avdd")
+
+    @property
+    def island(self):
+        return self.name in BODY
 
 
 def spaced(start, end, pitch=0.36):
@@ -363,6 +382,11 @@ def floorplan(units):
             else:
                 placed.append(units[member])
                 gaps.append(UNIT_GAP)
+        for index, (left, right) in enumerate(zip(placed, placed[1:])):
+            if left.island and right.island:
+                gaps[index] = max(gaps[index], ISLAND_GAP)
+            elif left.island or right.island:
+                gaps[index] = max(gaps[index], ISLAND_EDGE)
         total = sum(u.outer for u in placed) + sum(gaps[:-1])
         x = -total / 2
         for unit, gap in zip(placed, gaps):
@@ -411,14 +435,18 @@ def build():
     bottom, top = 0.0, max(c[1] for c in channels.values())
 
     # wells and thick oxide
-    pmos = [u for u in units.values() if u.kind == "p"]
+    pmos = [u for u in units.values() if u.kind == "p" and not u.island]
     drawing.rect(NWELL, min(u.x0 for u in pmos) - WELL_OVER, min(u.y0 for u in pmos) - WELL_OVER,
                  max(u.x1 for u in pmos) + WELL_OVER, max(u.y1 for u in pmos) + WELL_OVER)
+    for unit in units.values():
+        if unit.island:
+            drawing.rect(NWELL, unit.x0 - WELL_OVER, unit.y0 - WELL_OVER, unit.x1 + WELL_OVER, unit.y1 + WELL_OVER)
     every = units.values()
     drawing.rect(THICKOX, min(u.x0 for u in every) - 0.5, min(u.y0 for u in every) - 0.5,
                  max(u.x1 for u in every) + 0.5, max(u.y1 for u in every) + 0.5)
 
-    # supplies: rings bridged along each row, rows out to the spines
+    # supplies: rings bridged along each row, rows out to the spines, rings
+    # on s4 left out
     for sign in (-1, 1):
         for net, (near, far) in (("avdd", avdd_x), ("vss", vss_x)):
             drawing.rect(METAL2, sign * near, bottom, sign * far, top, net)
@@ -427,6 +455,8 @@ def build():
         near, far = avdd_x if net == "avdd" else vss_x
         band = (y0, y0 + RING_WIDTH)
         for left, right in zip(placed, placed[1:]):
+            if left.island or right.island:
+                continue
             drawing.rect(METAL1, left.x1 - 0.1, band[0], right.x0 + 0.1, band[1])
         drawing.rect(METAL1, -far, band[0], placed[0].x0 + 0.1, band[1])
         drawing.rect(METAL1, placed[-1].x1 - 0.1, band[0], far, band[1])

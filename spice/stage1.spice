@@ -70,15 +70,18 @@ xpcb   o1n vbpc kb   avdd sg13_hv_pmos w=64u l=4u ng=16
 * ----------------------------------------------------------------------------
 * Gm4, ripple-reduction correction
 * ----------------------------------------------------------------------------
-* The held correction (ia, ib) sits near vbp, too high for a pMOS pair into
-* xa and xb, so the nMOS pair pulls its differential current from la and lb,
-* which CH2p chops like the loads' own mismatch. Its common-mode pull is
-* returned at xa and xb, so both folding branches lose the same 5 uA and the
-* output common mode does not move.
-xg4a   la  ia   s4   vss  sg13_hv_nmos w=8u  l=4u ng=2    $ Gm4 near 35 uA/V, +/-3 uA per side within +/-0.2 V
-xg4b   lb  ib   s4   vss  sg13_hv_nmos w=8u  l=4u ng=2
-xg4t   s4  vbs  vss  vss  sg13_hv_nmos w=8u  l=8u ng=2    $ one local unit, 10 uA, tracks the sinks
-xg4pa  xa  vbp  avdd avdd sg13_hv_pmos w=4u  l=4u ng=1    $ half a long P unit, 5 uA back into each fold
-xg4pb  xb  vbp  avdd avdd sg13_hv_pmos w=4u  l=4u ng=1
+* The held correction (ia, ib) sits near vbpc, low enough for a pMOS pair
+* into the input-pair drains xa and xb, where the raw offset is a DC current.
+* Each half sits in a well of its own on s4, so body effect does not take
+* the tail's headroom. The returns take the pair's common-mode current back
+* out at xa and xb, so the fold currents and the output common mode stay put.
+xg4ta  s4  vbp  avdd avdd sg13_hv_pmos w=2.8u l=4u ng=1   $ 0.35 long P unit; 0.46 V across it at ss_cold, 0.30 V needed
+xg4tb  s4  vbp  avdd avdd sg13_hv_pmos w=2.8u l=4u ng=1
+xg4a1  xa  ia   s4   s4   sg13_hv_pmos w=4u l=4u ng=1     $ W/L 2 per side: +/-3 uA within 0.2 V at ss_cold, where the tail falls to 5 uA
+xg4b1  xb  ib   s4   s4   sg13_hv_pmos w=4u l=4u ng=1     $ halves drawn ABBA
+xg4b2  xb  ib   s4   s4   sg13_hv_pmos w=4u l=4u ng=1
+xg4a2  xa  ia   s4   s4   sg13_hv_pmos w=4u l=4u ng=1
+xg4ra  xa  vbs  vss  vss  sg13_hv_nmos w=2.8u l=8u ng=1   $ 0.35 local unit, half the tail; gm/I of 4.4/V is set by vbs, not by L
+xg4rb  xb  vbs  vss  vss  sg13_hv_nmos w=2.8u l=8u ng=1
 
 .ends apuchop_stage1
