@@ -80,7 +80,9 @@ module apuchop_analog_model (
     real vout_min_v;    // output stage swing, each output
     real vout_max_v;
     real raw_offset_uv; // first stage offset before chopping, ph1 sign
-    real rrl_fraction;  // share of the remaining offset removed per update
+    real rrl_fast;      // share of the remaining offset removed per update, fast gear
+    real rrl_slow;      // the same, slow gear
+    real fast_updates;  // updates in the fast gear after a power-on, a whole number
 
     function automatic real required(input string name);
         real value;
@@ -176,10 +178,13 @@ module apuchop_analog_model (
         vout_min_v    = required("vout_min_v");
         vout_max_v    = required("vout_max_v");
         raw_offset_uv = required("raw_offset_uv");
-        rrl_fraction  = required("rrl_fraction");
+        rrl_fast      = required("rrl_fast");
+        rrl_slow      = required("rrl_slow");
+        fast_updates  = required("fast_updates");
         if (gain_ratio <= 0.0 || r1_ohm <= 0.0 || rs_ohm < 0.0 || fc_mhz <= 0.0
             || pm_deg <= 0.0 || pm_deg >= 90.0 || tstart_us < 0.0 || vout_max_v <= vout_min_v
-            || rrl_fraction < 0.0 || rrl_fraction > 1.0)
+            || rrl_fast < 0.0 || rrl_fast > 1.0 || rrl_slow < 0.0 || rrl_slow > 1.0
+            || fast_updates < 0.0 || fast_updates != $floor(fast_updates))
             $fatal(1, "apuchop_model: parameter out of range");
         derive();
         $display("apuchop_model: gain = %.9g", gain);
@@ -248,6 +253,16 @@ module apuchop_analog_model (
     // so a constant output cancels and a steady square wave gives
     // c <- c + k (r - c).
     //
+    // The fraction k has two gears. Update n, counted from the power-on of
+    // the model with c = 0, takes
+    //   k = rrl_fast  for n <= fast_updates,
+    //   k = rrl_slow  for n >  fast_updates,
+    // so after m updates from zero
+    //   r - c = r (1 - rrl_fast)^m                                   m <= N
+    //   r - c = r (1 - rrl_fast)^N (1 - rrl_slow)^(m - N)            m >  N
+    // with N = fast_updates. The count and c are kept through power-down, as
+    // the hold keeps its charge, so a later wake stays in the slow gear.
+    //
     // The loop is frozen from power-up and while out_rst is high. A ph1 start
     // samples out_rst (frozen), the next ph2 start passes it on
     // (frozen_late), and an update needs frozen_late and out_rst low, so after
@@ -258,14 +273,15 @@ module apuchop_analog_model (
     // at each edge. A step within ph2 is taken in whole, where the
     // transistors take in only the share of ph2 left after it, and a step
     // within ph1 not at all, where they leave a small ripple of the other
-    // sign. The first update after a wake keeps the whole correction, while
-    // the schematic shares the hold with its cleared integrator. The residual
-    // that the loop cannot null (Gm3 offset, switch charge) is not modelled.
-    real  correction_uv = 0.0;
-    logic frozen        = 1'b1;
-    logic frozen_late   = 1'b1;
-    real  level_ph1     = 0.0;
-    real  level_ph2     = 0.0;
+    // sign. The gear follows a count of updates, where the schematic takes it
+    // from its power-on flag and a charge count. The residual that the loop
+    // cannot null (Gm3 offset, switch charge, leakage) is not modelled.
+    real    correction_uv = 0.0;
+    integer updates       = 0;
+    logic   frozen        = 1'b1;
+    logic   frozen_late   = 1'b1;
+    real    level_ph1     = 0.0;
+    real    level_ph2     = 0.0;
 
     // Differential pin output in the given half
     function automatic real level(input logic phase);
@@ -281,11 +297,15 @@ module apuchop_analog_model (
         frozen_late = frozen;
     end
 
-    always @(posedge chop_clk) begin
+    always @(posedge chop_clk) begin : update
+        real fraction;
         level_ph2 = level(1'b0);
-        if (bias_en && out_rst === 1'b0 && !frozen_late)
+        if (bias_en && out_rst === 1'b0 && !frozen_late) begin
+            fraction      = (updates < fast_updates) ? rrl_fast : rrl_slow;
             correction_uv = correction_uv
-                + rrl_fraction * 1e6 * (level_ph1 - level_ph2) / (2.0 * raw_gain);
+                + fraction * 1e6 * (level_ph1 - level_ph2) / (2.0 * raw_gain);
+            updates       = updates + 1;
+        end
         frozen = out_rst !== 1'b0;
     end
 

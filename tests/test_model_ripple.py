@@ -21,7 +21,7 @@ TYPICAL = {
     "gain_ratio": 20.0, "r1_ohm": 10000.0, "rs_ohm": 20.0, "loop_gain_db": 200.0,
     "fc_mhz": 1.0, "pm_deg": 75.0, "offset_uv": 0.0, "iactive_ua": 619.0, "ireset_ua": 416.0,
     "ipd_ua": 0.5, "tstart_us": 0.2, "vout_min_v": 0.3, "vout_max_v": 2.9,
-    "raw_offset_uv": 0.0, "rrl_fraction": 0.46,
+    "raw_offset_uv": 0.0, "rrl_fast": 0.46, "rrl_slow": 0.46, "fast_updates": 5.0,
 }
 RAW_GAIN = 1 + 20 * 10000 / 10020
 
@@ -96,25 +96,36 @@ def test_raw_gain_known_answer():
     assert bench.raw_gain(dict(TYPICAL, loop_gain_db=20.0)) == pytest.approx((RAW_GAIN) * 10 / 11)
 
 
+GEARS = {"rrl_fast": 0.7, "rrl_slow": 0.008, "fast_updates": 5.0}
+
+
 @pytest.mark.parametrize("static, raw", [(RAW_GAIN * 1e-3, 1000.0), (-RAW_GAIN * 2e-3, -2000.0)])
 def test_raw_offset_from_the_static_output(static, raw):
-    figures = bench.loop_figures(TYPICAL, {"vstatic_v": static, "rrl_fraction": 0.46})
+    figures = bench.loop_figures(TYPICAL, dict(GEARS, vstatic_v=static))
     assert figures["raw_offset_uv"] == pytest.approx(raw, rel=1e-9)
-    assert figures["rrl_fraction"] == 0.46
+    assert figures["rrl_fast"] == 0.7
+    assert figures["rrl_slow"] == 0.008
+    assert figures["fast_updates"] == 5.0
 
 
-@pytest.mark.parametrize("fraction", [-0.01, 1.2])
-def test_fraction_out_of_range_fails(fraction):
+@pytest.mark.parametrize("change", [{"rrl_fast": -0.01}, {"rrl_fast": 1.2}, {"rrl_slow": -0.001},
+                                    {"rrl_slow": 1.01}, {"fast_updates": -1.0}, {"fast_updates": 4.6}])
+def test_gear_out_of_range_fails(change):
     with pytest.raises(bench.BenchError):
-        bench.loop_figures(TYPICAL, {"vstatic_v": 0.0, "rrl_fraction": fraction})
+        bench.loop_figures(TYPICAL, dict(GEARS, vstatic_v=0.0, **change))
+
+
+def test_fast_updates_printed_with_rounding_is_whole():
+    assert bench.gears(dict(GEARS, fast_updates=4.9999999))["fast_updates"] == 5.0
 
 
 def test_sample_values_take_the_sample_figures():
-    blocks = dict(NETWORK, r2a_ohm=215000.0, vstatic_v=0.021, rrl_fraction=0.39)
-    values = ripple.sample_values(dict(TYPICAL, raw_offset_uv=5.0, rrl_fraction=0.5), blocks)
+    blocks = {**NETWORK, **GEARS, "r2a_ohm": 215000.0, "vstatic_v": 0.021, "rrl_fast": 0.6}
+    values = ripple.sample_values(dict(TYPICAL, raw_offset_uv=5.0, rrl_fast=0.5), blocks)
     assert values["gain_ratio"] == pytest.approx(20.75)
     assert values["raw_offset_uv"] == pytest.approx(1e6 * 0.021 / bench.raw_gain(values))
-    assert values["rrl_fraction"] == 0.39
+    assert values["rrl_fast"] == 0.6
+    assert values["rrl_slow"] == 0.008
     assert values["fc_mhz"] == 1.0
 
 
@@ -122,22 +133,37 @@ def test_sample_values_incomplete_typical_set_fails():
     typical = dict(TYPICAL)
     del typical["pm_deg"]
     with pytest.raises(bench.BenchError):
-        ripple.sample_values(typical, dict(NETWORK, vstatic_v=0.0, rrl_fraction=0.4))
+        ripple.sample_values(typical, dict(NETWORK, **GEARS, vstatic_v=0.0))
 
 
-@pytest.mark.parametrize("name", ["vstatic_v", "rrl_fraction", "r2b_ohm"])
+@pytest.mark.parametrize("name", ["vstatic_v", "rrl_fast", "rrl_slow", "fast_updates", "r2b_ohm"])
 def test_sample_values_missing_block_figure_fails(name):
-    blocks = dict(NETWORK, vstatic_v=0.0, rrl_fraction=0.4)
+    blocks = dict(NETWORK, **GEARS, vstatic_v=0.0)
     del blocks[name]
     with pytest.raises(KeyError):
         ripple.sample_values(TYPICAL, blocks)
 
 
-def test_fraction_line_of_the_loop_deck():
-    text = "v_after             =  -9.266700e-03\nrrl_fraction        =  4.628060e-01\n"
-    assert measure.parse_figures(text, ["rrl_fraction"]) == {"rrl_fraction": pytest.approx(0.462806)}
+LOOP_LOG = """hold_cm_v           =  1.302000e+00
+rrl_fast            =  7.012000e-01
+rrl_slow            =  7.800000e-03
+fast_updates        =  5.000000e+00
+"""
+
+
+def test_gear_lines_of_the_loop_deck():
+    assert measure.parse_figures(LOOP_LOG, bench.GEARS) == {
+        "rrl_fast": pytest.approx(0.7012), "rrl_slow": pytest.approx(0.0078), "fast_updates": 5.0}
+
+
+@pytest.mark.parametrize("broken", [
+    LOOP_LOG.replace("7.800000e-03", "failed"),
+    LOOP_LOG.replace("fast_updates", "fast_update"),
+    LOOP_LOG + "rrl_fast            =  7.012000e-01\n",
+])
+def test_garbled_gear_lines_fail(broken):
     with pytest.raises(measure.MeasureError):
-        measure.parse_figures("rrl_fraction        =  failed\n", ["rrl_fraction"])
+        measure.parse_figures(broken, bench.GEARS)
 
 
 def test_bench_decks_are_ratio_and_raw_offset():
@@ -181,7 +207,7 @@ def test_compose_bench_of_the_loop_deck(tmp_path):
     text = bench.compose_bench(ROOT, bench.LOOP_DECK, "header.spice", str(netlist))
     assert "per-period fraction" not in text.splitlines()[0]
     assert "apuchop_chop_in" not in text
-    assert "rrl_fraction param=" in text
+    assert "apuchop_rrl" in text
 
 
 def test_compose_bench_missing_include_fails(tmp_path):
@@ -200,16 +226,19 @@ def test_compose_bench_missing_deck_fails(tmp_path):
 # Model run of the bench
 # ----------------------------------------------------------------------------
 
-def remaining(fraction, updates):
-    return (1.0 - fraction) ** updates
+def remaining(fast, slow, count, updates):
+    kept = min(count, updates)
+    return (1.0 - fast) ** kept * (1.0 - slow) ** (updates - kept)
 
 
-@pytest.mark.parametrize("raw, fraction", [(1000.0, 0.46), (-2000.0, 0.39), (1000.0, 0.0)])
-def test_model_ripple_after_six_updates(tmp_path, raw, fraction):
+@pytest.mark.parametrize("raw, fast, slow, count", [
+    (1000.0, 0.46, 0.46, 5), (-2000.0, 0.39, 0.01, 5), (1000.0, 0.0, 0.0, 5),
+    (1000.0, 0.7, 0.008, 3), (1000.0, 0.008, 0.7, 3)])
+def test_model_ripple_after_six_updates(tmp_path, raw, fast, slow, count):
     # Updates at 7.5 to 32.5 us leave r - c of the sixth over the last period
-    values = dict(TYPICAL, raw_offset_uv=raw, rrl_fraction=fraction)
+    values = dict(TYPICAL, raw_offset_uv=raw, rrl_fast=fast, rrl_slow=slow, fast_updates=float(count))
     time, vout = bench.model_step(ROOT, str(tmp_path), values, drop=0.0, end=ripple.ZERO_END)
     gain = bench.closed_loop_gain(values)
-    expected = RAW_GAIN / gain * abs(raw) * abs(remaining(fraction, 6))
+    expected = RAW_GAIN / gain * abs(raw) * remaining(fast, slow, count, 6)
     assert ripple.ripple_uv(time, vout, gain) == pytest.approx(expected, rel=1e-4)
 

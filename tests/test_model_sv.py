@@ -22,7 +22,7 @@ TYPICAL = {
     "gain_ratio": 20.0, "r1_ohm": 10000.0, "rs_ohm": 20.0, "loop_gain_db": 100.0,
     "fc_mhz": 1.0, "pm_deg": 75.0, "offset_uv": 0.0, "iactive_ua": 619.0, "ireset_ua": 416.0,
     "ipd_ua": 0.5, "tstart_us": 0.2, "vout_min_v": 0.3, "vout_max_v": 2.9,
-    "raw_offset_uv": 0.0, "rrl_fraction": 0.46,
+    "raw_offset_uv": 0.0, "rrl_fast": 0.46, "rrl_slow": 0.46, "fast_updates": 5.0,
 }
 
 
@@ -187,13 +187,21 @@ def half_level(time, vout, end):
 
 
 def remaining(values, updates):
-    """r - c after each update."""
-    return [values["raw_offset_uv"] * (1 - values["rrl_fraction"]) ** count for count in range(updates + 1)]
+    """r - c after each update, fast gear first."""
+    errors = [values["raw_offset_uv"]]
+    for count in range(1, updates + 1):
+        fraction = values["rrl_fast"] if count <= values["fast_updates"] else values["rrl_slow"]
+        errors.append(errors[-1] * (1 - fraction))
+    return errors
+
+
+def gears(fast, slow=None, count=5.0):
+    return {"rrl_fast": fast, "rrl_slow": fast if slow is None else slow, "fast_updates": count}
 
 
 @pytest.mark.parametrize("raw", [800.0, -800.0])
 def test_square_wave_before_the_first_update(tmp_path, raw):
-    values = dict(TYPICAL, raw_offset_uv=raw, rrl_fraction=0.4)
+    values = dict(TYPICAL, raw_offset_uv=raw, **gears(0.4))
     time, vout = bench.model_step(ROOT, str(tmp_path), values, drop=0.0, end=7.6e-6)
     swing = bench.raw_gain(values) * raw * 1e-6
     assert half_level(time, vout, 2.5e-6) == pytest.approx(-swing, rel=1e-4)
@@ -204,7 +212,7 @@ def test_square_wave_before_the_first_update(tmp_path, raw):
 def test_updates_follow_the_loop_equation(tmp_path):
     # The clock rises at 2.5 us and the first update comes at the second
     # rising edge, 7.5 us.
-    values = dict(TYPICAL, raw_offset_uv=1000.0, rrl_fraction=0.4)
+    values = dict(TYPICAL, raw_offset_uv=1000.0, **gears(0.4))
     time, vout = bench.model_step(ROOT, str(tmp_path), values, drop=0.0, end=25.1e-6)
     gain = bench.raw_gain(values) * 1e-6
     errors = remaining(values, 3)
@@ -215,14 +223,14 @@ def test_updates_follow_the_loop_equation(tmp_path):
 
 
 def test_zero_fraction_keeps_the_square_wave(tmp_path):
-    values = dict(TYPICAL, raw_offset_uv=500.0, rrl_fraction=0.0)
+    values = dict(TYPICAL, raw_offset_uv=500.0, **gears(0.0))
     time, vout = bench.model_step(ROOT, str(tmp_path), values, drop=0.0, end=22.6e-6)
     assert half_level(time, vout, 22.5e-6) == pytest.approx(-bench.raw_gain(values) * 500e-6, rel=1e-4)
 
 
 def test_matched_part_has_no_ripple_after_a_settled_step(tmp_path):
     # The step settles before the clock starts, so the loop sees no change
-    values = dict(TYPICAL, rrl_fraction=0.46)
+    values = dict(TYPICAL, **gears(0.46))
     time, vout = bench.model_step(ROOT, str(tmp_path), values)
     kept = [value for instant, value in zip(time, vout) if instant >= 2.5e-6]
     assert max(kept) - min(kept) < 1e-6
@@ -233,7 +241,7 @@ def test_step_enters_through_the_settled_levels(tmp_path, step_at, share):
     # A step settled within ph1 (7.5 to 10 us) is in both levels and drops
     # out. One within ph2 (10 to 12.5 us) is in y alone, so the update at
     # 12.5 us leaves k S / 2 of ripple on the output.
-    values = dict(TYPICAL, rrl_fraction=0.4)
+    values = dict(TYPICAL, **gears(0.4))
     time, vout = bench.model_step(ROOT, str(tmp_path), values, end=17.6e-6, step_at=step_at)
     final = bench.closed_loop_gain(values) * bench.VDROP
     ripple = 0.4 * final * share
@@ -244,7 +252,7 @@ def test_step_enters_through_the_settled_levels(tmp_path, step_at, share):
 def test_loop_frozen_until_two_periods_after_E0(tmp_path):
     # pd falls at T/2 + 10 ns, so E0 is at 10 us and the reset opens at
     # 12.5 us. The first update is at E0 + 2T.
-    values = dict(TYPICAL, raw_offset_uv=1000.0, rrl_fraction=0.5)
+    values = dict(TYPICAL, raw_offset_uv=1000.0, **gears(0.5))
     _, (time, vout, _, _, _) = bench.model_wake(ROOT, str(tmp_path), values)
     swing = bench.raw_gain(values) * 1e-3
     for start, error in [(15e-6, 1.0), (20e-6, 0.5)]:
@@ -259,7 +267,46 @@ def test_raw_gain_is_the_noise_gain(tmp_path):
     assert printed == pytest.approx(1 + 20 * 10000 / 10020, rel=1e-4)
 
 
-@pytest.mark.parametrize("fraction", [-0.1, 1.5])
-def test_fraction_out_of_range_stops_the_model(tmp_path, fraction):
+@pytest.mark.parametrize("change", [{"rrl_fast": -0.1}, {"rrl_fast": 1.5}, {"rrl_slow": -0.01},
+                                    {"rrl_slow": 1.2}, {"fast_updates": -1.0}, {"fast_updates": 2.5}])
+def test_gear_out_of_range_stops_the_model(tmp_path, change):
     with pytest.raises(bench.BenchError):
-        bench.model_step(ROOT, str(tmp_path), dict(TYPICAL, rrl_fraction=fraction))
+        bench.model_step(ROOT, str(tmp_path), dict(TYPICAL, **change))
+
+
+@pytest.mark.parametrize("fast, slow, count", [(0.7, 0.1, 2.0), (0.1, 0.7, 3.0), (0.6, 0.05, 0.0)])
+def test_gear_changes_after_the_fast_updates(tmp_path, fast, slow, count):
+    # Updates at 7.5, 12.5, 17.5 and 22.5 us; the first count of them take
+    # the fast fraction
+    values = dict(TYPICAL, raw_offset_uv=1000.0, **gears(fast, slow, count))
+    time, vout = bench.model_step(ROOT, str(tmp_path), values, drop=0.0, end=30.1e-6)
+    gain = bench.raw_gain(values) * 1e-6
+    errors = remaining(values, 4)
+    for update, start in enumerate([7.5e-6, 12.5e-6, 17.5e-6, 22.5e-6], 1):
+        assert half_level(time, vout, start + PERIOD / 2) == pytest.approx(gain * errors[update], rel=1e-3)
+    if count == 2.0:
+        assert errors[4] == pytest.approx(1000.0 * 0.3 ** 2 * 0.9 ** 2)
+
+
+def burst_levels(tmp_path, values):
+    """Half the difference of the two half levels of the burst record's
+    period that starts at a given ph1 start."""
+    sources = ["model/apuchop_model.sv", "rtl/apuchop_seq.sv", "benches/model/model_burst_tb.sv"]
+    arguments = bench.plusargs(values) + ["+out=burst.txt"]
+    bench.icarus(ROOT, str(tmp_path), "model_burst_tb", sources, arguments)
+    time, vout, _, _, _ = bench.read_rows(str(tmp_path / "burst.txt"), 5)
+    return lambda start: (half_level(time, vout, start + PERIOD / 2)
+                          - half_level(time, vout, start + PERIOD)) / 2
+
+
+def test_later_wake_stays_in_the_slow_gear(tmp_path):
+    # The first wake makes five updates (20 to 40 us) before pd rises at
+    # 42.51 us. The second wake's E0 is 60 us, and its updates from 70 us
+    # must take the slow fraction on the kept correction.
+    values = dict(TYPICAL, raw_offset_uv=1000.0, **gears(0.5, 0.1, 5.0))
+    level = burst_levels(tmp_path, values)
+    gain = bench.raw_gain(values) * 1e-6
+    assert level(35e-6) == pytest.approx(gain * 1000.0 * 0.5 ** 4, rel=1e-3)
+    assert level(65e-6) == pytest.approx(gain * 1000.0 * 0.5 ** 5, rel=1e-3)
+    assert level(70e-6) == pytest.approx(gain * 1000.0 * 0.5 ** 5 * 0.9, rel=1e-3)
+    assert level(75e-6) == pytest.approx(gain * 1000.0 * 0.5 ** 5 * 0.9 ** 2, rel=1e-3)

@@ -26,10 +26,12 @@ bsup  isup  0 v=-(i(vavdd)+i(vdvdd))
 .meas tran vzero_uv   param='1e6*vzero + 0*vend'
 .meas tran iactive_ua param='1e6*isum + 0*vend'
 
+* Steps of up to 10 ns, as in the chop deck, and 10 ns steps in the supply
+* ramp of the operating point
 .save v(vdiff) v(isup)
-.tran 2n {5*tper/2}
+.tran 2n {5*tper/2} 0 10n
 .control
-optran 0 0 0 2n 10u 5u
+optran 0 0 0 10n 10u 5u
 run
 quit
 .endc

@@ -18,10 +18,13 @@ vin   in0  0    pwl(0 {vicm} {tstep} {vicm} {tstep+100n} {vicm-0.01})
 
 bdiff vdiff 0 v=v(outp)-v(outn)
 
+* The output has settled by the first clock edge, 1.5 us after the step, so
+* one period from there is read. Steps of up to 10 ns, as in the chop deck,
+* and 10 ns steps in the supply ramp of the operating point.
 .save v(vdiff)
-.tran 2n {5*tper/2}
+.tran 2n {3*tper/2} 0 10n
 .control
-optran 0 0 0 2n 10u 5u
+optran 0 0 0 10n 10u 5u
 run
 wrdata step_spice_raw.txt v(vdiff)
 quit

@@ -5,6 +5,7 @@
 import math
 import os
 import re
+import resource
 import subprocess
 import sys
 
@@ -23,7 +24,7 @@ VDROP        = 0.02
 RS_OHM       = 20.0
 STEP_AT      = 1e-6
 STEP_EDGE    = 100e-9
-STEP_END     = 12.5e-6
+STEP_END     = 7.5e-6
 RELEASE_AT   = PERIOD / 2 + 10e-9
 ZERO_AT      = 30e-6
 MINUS_AT     = 45e-6
@@ -43,10 +44,11 @@ DECKS = [
     ("raw_offset", [], ["vstatic_v"]),
 ]
 LOOP_DECK = "benches/rrl.sp"
+GEARS     = ["rrl_fast", "rrl_slow", "fast_updates"]
 
 PARAMETERS = ["gain_ratio", "r1_ohm", "rs_ohm", "loop_gain_db", "fc_mhz", "pm_deg", "offset_uv",
               "iactive_ua", "ireset_ua", "ipd_ua", "tstart_us", "vout_min_v", "vout_max_v",
-              "raw_offset_uv", "rrl_fraction"]
+              "raw_offset_uv", "rrl_fast", "rrl_slow", "fast_updates"]
 
 SUBCKT = re.compile(r"^\s*\.subckt\s+(\S+)", re.IGNORECASE | re.MULTILINE)
 INCLUDE = re.compile(r"^\s*\.include\s+(\S+)\s*$", re.IGNORECASE)
@@ -154,9 +156,12 @@ def ngspice(directory, name, text):
     log = os.path.join(directory, name + ".log")
     with open(deck, "w") as handle:
         handle.write(text)
+    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     with open(log, "w") as handle:
         result = subprocess.run(["ngspice", "-b", deck], cwd=directory, stdout=handle,
                                 stderr=subprocess.STDOUT)
+    used = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
+    print(f"ngspice {name}: {used:.1f} s user", flush=True)
     with open(log) as handle:
         output = handle.read()
     if result.returncode != 0:
@@ -197,13 +202,25 @@ def raw_gain(values):
     return closed_loop_gain(values) + loop / (1 + loop)
 
 
+def gears(blocks):
+    """Fast and slow per-period fractions and the fast gear's update count."""
+    figures = {}
+    for name in ("rrl_fast", "rrl_slow"):
+        if not 0 <= blocks[name] <= 1:
+            raise BenchError(f"{name} of {blocks[name]} is outside the model's range")
+        figures[name] = blocks[name]
+    count = blocks["fast_updates"]
+    if count < 0 or abs(count - round(count)) > 1e-6:
+        raise BenchError(f"fast_updates of {count} is not a whole number of updates")
+    figures["fast_updates"] = float(round(count))
+    return figures
+
+
 def loop_figures(values, blocks):
-    """Raw offset and per-period fraction of the ripple-reduction loop."""
-    fraction = blocks["rrl_fraction"]
-    if not 0 <= fraction <= 1:
-        raise BenchError(f"per-period fraction {fraction} is outside the model's range")
-    return {"raw_offset_uv": 1e6 * blocks["vstatic_v"] / raw_gain(values),
-            "rrl_fraction":  fraction}
+    """Raw offset and gears of the ripple-reduction loop."""
+    figures = {"raw_offset_uv": 1e6 * blocks["vstatic_v"] / raw_gain(values)}
+    figures.update(gears(blocks))
+    return figures
 
 
 def parameters(blocks):
@@ -272,13 +289,13 @@ def read_rows(path, width):
     return [list(column) for column in zip(*rows)]
 
 
-def model_wake(root, directory, values):
+def model_wake(root, directory, values, drop=VDROP, end=WAKE_END):
     """Log and record columns of the model through wake and three drops."""
     sources = ["model/apuchop_model.sv", "rtl/apuchop_seq.sv", "benches/model/model_wake_tb.sv"]
     arguments = plusargs(values) + [
-        f"+vicm={VICM}", f"+vdrop={VDROP}", f"+tper_ns={PERIOD * 1e9:.6g}",
+        f"+vicm={VICM}", f"+vdrop={drop}", f"+tper_ns={PERIOD * 1e9:.6g}",
         f"+trelease_ns={RELEASE_AT * 1e9:.6g}", f"+tzero_ns={ZERO_AT * 1e9:.6g}",
-        f"+tminus_ns={MINUS_AT * 1e9:.6g}", f"+tend_ns={WAKE_END * 1e9:.6g}", "+out=model_wake.txt"]
+        f"+tminus_ns={MINUS_AT * 1e9:.6g}", f"+tend_ns={end * 1e9:.6g}", "+out=model_wake.txt"]
     log = icarus(root, directory, "model_wake_tb", sources, arguments)
     return log, read_rows(os.path.join(directory, "model_wake.txt"), 5)
 
@@ -336,10 +353,11 @@ def block_figures(root, directory, header, netlist, decks):
     return blocks
 
 
-def fraction_figures(root, directory, header, netlist):
-    """The ripple-reduction loop's per-period fraction from its own bench deck."""
+def gear_figures(root, directory, header, netlist):
+    """The ripple-reduction loop's two fractions and fast update count from
+    its own bench deck."""
     output = ngspice(directory, "rrl", compose_bench(root, LOOP_DECK, header, netlist))
-    return measure.parse_figures(output, ["rrl_fraction"])
+    return measure.parse_figures(output, GEARS)
 
 
 def report(label, run):
@@ -359,7 +377,7 @@ def run():
     root = os.getcwd()
     directory, header, netlist = environment()
     blocks = block_figures(root, directory, header, netlist, DECKS)
-    blocks.update(fraction_figures(root, directory, header, netlist))
+    blocks.update(gear_figures(root, directory, header, netlist))
     values = parameters(blocks)
 
     model = model_figures(root, directory, values)
@@ -370,8 +388,8 @@ def run():
     if spice_time[-1] < STEP_END * 0.999:
         raise BenchError(f"transistor step ends at {spice_time[-1]} s")
 
-    settled_model = measure.held_average(model_time, model_vout, STEP_END - 2 * PERIOD, STEP_END)
-    settled_spice = measure.settled(spice_time, spice_vout, PERIOD)
+    settled_model = measure.held_average(model_time, model_vout, STEP_END - PERIOD, STEP_END)
+    settled_spice = measure.settled(spice_time, spice_vout, PERIOD, periods=1)
     header_line = "time_s vout_diff_v"
     measure.write_two_columns(os.path.join(directory, "step_model.txt"), model_time, model_vout, header_line)
     measure.write_two_columns(os.path.join(directory, "step_spice.txt"), spice_time, spice_vout, header_line)

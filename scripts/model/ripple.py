@@ -21,7 +21,7 @@ WINDOW   = 1.5e-6
 
 def sample_values(typical, blocks):
     """The typical parameter set with the sample's network, raw offset and
-    per-period fraction.
+    loop gears.
 
     The pole pair, swing and bias start only shape the edges, which have
     settled in the last 1.5 us of each half.
@@ -44,7 +44,7 @@ def run():
     root = os.getcwd()
     directory, header, netlist = bench.environment()
     blocks = bench.block_figures(root, directory, header, netlist, DECKS)
-    blocks.update(bench.fraction_figures(root, directory, header, netlist))
+    blocks.update(bench.gear_figures(root, directory, header, netlist))
     try:
         _, typical = params.read_arguments(os.path.join(root, TYPICAL))
     except params.ParamsError as error:
@@ -54,11 +54,10 @@ def run():
     time, vout = bench.model_step(root, directory, values, drop=0.0, end=ZERO_END)
     measure.write_two_columns(os.path.join(directory, "ripple_model.txt"), time, vout,
                               "time_s vout_diff_v")
-    return {
-        "model_ripple_uv": ripple_uv(time, vout, bench.closed_loop_gain(values)),
-        "raw_offset_uv":   values["raw_offset_uv"],
-        "rrl_fraction":    values["rrl_fraction"],
-    }
+    figures = {"model_ripple_uv": ripple_uv(time, vout, bench.closed_loop_gain(values)),
+               "raw_offset_uv":   values["raw_offset_uv"]}
+    figures.update({name: values[name] for name in bench.GEARS})
+    return figures
 
 
 if __name__ == "__main__":

@@ -207,12 +207,18 @@ zero input, the sleep current and the bias start), runs the model on a 20 mV
 step, runs the transistors on the same step in a separate deck, and prints
 the model's figures and their agreement. The model also carries the
 chopper ripple, the sample's raw offset as a square wave, and the loop as an
-update at each ph1 start by the per-period fraction that the loop's block
-bench prints at that corner. The row model_ripple reads the command bench
+update at each ph1 start. The first fast_updates updates after a power-on
+of the model remove the fraction rrl_fast of the remaining offset and every
+later one rrl_slow, also after a later wake, as the loop's block bench
+prints them at that corner. The row model_ripple reads the command bench
 `model_ripple` (`scripts/model/ripple.py`), which takes a mismatch sample's
-raw offset from a static-chopper deck and the fraction from the loop's block
+raw offset from a static-chopper deck and the gears from the loop's block
 bench, and prints the model's ripple at the end of the chop bench's zero
-segment. The row model_gain reads a shorter
+segment. The row model_settle reads the command bench `model_settle`
+(`scripts/model/settle.py`), which runs the model from a first power-up with
+3 mV of raw offset and the corner's gears, pd released as in the chain
+bench, and prints the time from E0 until the ripple of every later whole
+period stays within 50 uV. The row model_gain reads a shorter
 command bench of its own, `model_gain` (`scripts/model/gain.py`), which runs
 only the resistor network's operating point and the loop's AC run at each
 corner, then the model with its other parameters from `model/tt.args`. The
