@@ -10,9 +10,9 @@ apuchop rrl -- per-period fractions of the ripple-reduction loop
 * sequencer opens the output reset at a ph2 start, so the loop is frozen
 * until the second ph1 and the first update comes at 12.5 us, in the fast
 * gear. The run goes on through the gear change to three updates in the slow
-* gear. The release sits 200 ns after the clock edge, because with the 10 ns
-* step bound the two edges together stopped the run at tt on a too small
-* timestep.
+* gear. The release ramps over 100 ns from 100 ns after the clock edge,
+* because with the 10 ns step bound a 20 ns release stopped the run at tt on
+* a too small timestep, once on the clock edge and once 200 ns after it.
 .include spice/core.spice
 
 .param vicm=1.1
@@ -44,7 +44,7 @@ xben   en_d   dvdd dvdd 0 sg13g2_buf_1
 xien   en_db  en_d dvdd 0 sg13g2_inv_1
 xlen   en_d   en_db en_h en_hb dvdd avdd 0 apuchop_lshift
 xlbias en_d   en_db ben benb dvdd avdd 0 apuchop_lshift
-vrst   rstg   0 pwl(0 {dvdd} 5.2u {dvdd} 5.22u 0)
+vrst   rstg   0 pwl(0 {dvdd} 5.1u {dvdd} 5.2u 0)
 rrst   rstg   rsts 1k
 crst   rsts   0 1p
 xbrst  rst_d  rsts dvdd 0 sg13g2_buf_1

@@ -145,7 +145,7 @@ xslow  g5     slow           avdd vss rrl_inv
 * weak inversion in both gears, where gm follows the current, so the ratio of
 * the two fractions follows the unit count. Fingers of 2 um on both sides keep
 * the narrow-width shift of the threshold out of the ratio.
-xbn3f  vcf    vbp   avdd avdd sg13_hv_pmos w=1u l=23u  ng=1   $ 0.22 uA at tt, sets both fractions
+xbn3f  vcf    vbp   avdd avdd sg13_hv_pmos w=1u l=27.5u ng=1   $ 0.18 uA at tt, sets both fractions
 xbn3c  vcf    vcf   vbn3 vss  sg13_hv_nmos w=1u l=8u   ng=1   $ fold-cascode unit, sets the fold one sink Vgs above vss
 xbn3d  vbn3   vbn3  vss  vss  sg13_hv_nmos w=2u l=8u   ng=1
 xbn3x  dx     vbn3  vss  vss  sg13_hv_nmos w=136u l=8u ng=68
@@ -180,10 +180,10 @@ xron   outn   frz  hn   vss  sg13_hv_nmos w=1u l=0.45u ng=1
 * Wells on the sources, which sit near 1.7 V above outputs of up to 1.1 V.
 xtp    sp     vbp3 avdd avdd sg13_hv_pmos w=2u l=8u ng=1    $ 0.09 uA fast, 1 nA slow
 xtn    sn     vbp3 avdd avdd sg13_hv_pmos w=2u l=8u ng=1
-xia1   a      outp sp   sp   sg13_hv_pmos w=8u l=1u ng=1    $ W/L 8: weak inversion at 45 nA, so gm follows the current
-xib1   b      hp   sp   sp   sg13_hv_pmos w=8u l=1u ng=1
-xia2   b      outn sn   sn   sg13_hv_pmos w=8u l=1u ng=1
-xib2   a      hn   sn   sn   sg13_hv_pmos w=8u l=1u ng=1
+xia1   a      outp sp   avdd sg13_hv_pmos w=16u l=0.5u ng=2   $ W/L 8: weak inversion at 45 nA, so gm follows the current
+xib1   b      hp   sp   avdd sg13_hv_pmos w=16u l=0.5u ng=2
+xia2   b      outn sn   avdd sg13_hv_pmos w=16u l=0.5u ng=2
+xib2   a      hn   sn   avdd sg13_hv_pmos w=16u l=0.5u ng=2
 
 * ----------------------------------------------------------------------------
 * Folded cascode, chopped at its low-impedance nodes

@@ -40,9 +40,10 @@ vrstb rstb 0 {vdd*(1-reset)}
 xbias  ben benb avdd 0 vbp vbpc vbn vbnc vbnf apuchop_bias
 xrnet  inp inn sump sumn outp outn 0 apuchop_rnet
 * The ripple-reduction hold is a floating node in a plain operating point, so
-* Gm4's inputs are tied to vbp, where the pair is balanced.
+* Gm4's inputs are tied to vbpc, where the hold sits and the pair is
+* balanced.
 xcore  avdd 0 sump sumn o1p o1n ph1 ph1b ph2 ph2b c1 c1b c2 c2b cmc
-+ vbp vbpc vbnc vbnf vbp vbp apuchop_core
++ vbp vbpc vbnc vbnf vbpc vbpc apuchop_core
 xcmfb  outp outn vcm cmc vbp vbpc vbnc avdd 0 apuchop_cmfb
 xst2   o1p o1n ampp ampn vcm rst rstb ben vbn avdd 0 apuchop_stage2
 vinjp  outp ampp dc 0 ac 0

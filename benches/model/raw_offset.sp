@@ -35,10 +35,10 @@ vbenb benb 0 0
 * ----------------------------------------------------------------------------
 xbias  ben benb avdd 0 vbp vbpc vbn vbnc vbnf apuchop_bias
 xrnet  inp inn sump sumn outp outn 0 apuchop_rnet
-* Gm4's inputs are tied to vbp, where the pair is balanced, so the output
-* holds the offset with no correction.
+* Gm4's inputs are tied to vbpc, where the hold sits and the pair is
+* balanced, so the output holds the offset with no correction.
 xcore  avdd 0 sump sumn o1p o1n ph1 ph1b ph2 ph2b c1 c1b c2 c2b cmc
-+ vbp vbpc vbnc vbnf vbp vbp apuchop_core
++ vbp vbpc vbnc vbnf vbpc vbpc apuchop_core
 xcmfb  outp outn vcm cmc vbp vbpc vbnc avdd 0 apuchop_cmfb
 xst2   o1p o1n outp outn vcm 0 avdd ben vbn avdd 0 apuchop_stage2
 xclp   outp 0 cap_cmim w=36.5u l=36.5u
