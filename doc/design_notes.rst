@@ -574,3 +574,86 @@ leaked from avdd to 2.99 V, where the inverter after it conducted. Weak
 keepers (1 um by 4 um) on m and m2 make both latches static, and the bench
 reads 0.49 uA (``signoff sim signoff/apuchop.toml sleep --corner ff_hot``,
 core extracted).
+
+6.9 Signal steps and the first wake
+-----------------------------------
+
+With the signal steps moved to a ph1 start, the single-fraction loop read a
+step ripple of 1994 uV after the +20 mV step and 3072 uV after the step to
+-20 mV at tt (nominal part, ``signoff sim signoff/apuchop.toml chop --corner
+tt --samples 0 --at vicm=1.1``), and the gain 19.855. The loop integrates what
+a step leaves in the rest of its half period, and the next half does not take
+it back. The loop now runs two gears (6.10).
+
+6.10 Two gears
+--------------
+
+The slow gear scales every current of Gm3 by the unit count of its bias
+diode, with Gm3 in weak inversion, where its transconductance follows the
+current. The first gear control was a charge count: a 114 fF node shared at
+every update with a 24 fF capacitor emptied in the gap before ph2, and a NAND
+threshold near avdd/2. Its threshold moved by more than one pump step over
+the corners, so the fast gear made four full updates at ff_hot and five at
+tt and ss_cold, and the chop bench needs the gear to change before its first
+step. A shift register of five static latch pairs, clocked in the CH1 gaps
+and fed by the power-on flag, now gives six fast updates at every corner.
+
+Three effects moved the slow fraction against the fast one, read with the
+loop's block bench on the core's schematic.
+
+- Gm3's folding cascodes took their gate from vbnc, which is 1.81 V at
+  ff_hot. The fold then sat at 1.15 V, level with the pair's sources, and the
+  slow fraction fell to 1/2600 of the fast one. The cascode gate now comes
+  from a local stack of one cascode and one sink unit, which sets the fold
+  one sink gate voltage above vss in both gears.
+- With the pair's wells on its sources, the well capacitance loaded the
+  common source, which the slow gear's tails of about 1 nA move slowly, and
+  the fast-to-slow ratio read 124 at tt and 137 at ss_cold against 89 at
+  ff_hot (unit count 66). The wells are now on avdd: 91, 93 and 76.
+- A pair of W/L 64 in place of 32 raised the ratio to 119 at tt and 103 at
+  ff_hot, so the pair stays small.
+
+XXGEAR
+
+6.11 Release of the reset in the loop's block bench
+---------------------------------------------------
+
+With the 10 ns step bound, the block bench stopped on 'timestep too small'
+at node clks when the reset was released 10 ns after a clock edge, and at
+node vcm when the 20 ns release was moved 200 ns later. The release now
+ramps over 100 ns, as the hold bench's power-down entry does.
+
+6.12 Hold on nMOS diffusion
+---------------------------
+
+An operating point at ff_hot gives 18.4 pA of junction leakage into a node
+at 1.1 V from the drain of a 1 um HV pMOS whose well is on avdd, and 0.07 pA
+from a 1 um HV nMOS drain (scratch decks, no mismatch). The hold and the
+integrator now carry nMOS diffusion alone and sit at vbpc, where the nMOS
+transfer switches conduct at ss_cold and 3.0 V. Gm3's pMOS cascodes reach
+the integrator through nMOS switches that open in power-down, and the
+integrator stays tied to the hold there. XXHOLD
+
+6.13 Gm4 range and noise
+------------------------
+
+Gm4 is a pMOS pair into xa and xb with nMOS returns from vbs. A first tail of
+6 uA gave only 2.96 uA of correction at 0.2 V of hold difference at ss_cold,
+where the tail, which copies vbp, falls to 0.73 of its tt current. Two units
+of 2.8 um (6.8 uA at tt) give 3.30 uA there. Gm4 then adds 2.52 nV/rtHz at
+the input at 200 kHz at 27 C and 2.98 at 125 C (``.noise`` of a closed-loop
+deck on the schematic with the hold at vbpc + 0.1 V, each device's
+contribution read at the input), the pair 1.93 and the returns 1.63 at 27 C,
+against the 2 nV/rtHz budget. The returns' gm/I of 4.4/V is set by vbs and
+does not change with their length (2 to 64 um tried). One return split to xa
+and xb through two 100 kOhm rppd read 2.39 nV/rtHz, because each resistor
+adds 1.0 nV/rtHz. XXGM4
+
+6.14 Model decks with the 10 ns step bound
+------------------------------------------
+
+With 10 ns steps in the supply ramp that finds the operating point, the
+model bench's sleep deck stopped on 'timestep too small' at ff_hot (node vcm)
+and with 5 ns steps at ss_cold (node benb). It keeps 2 ns ramp steps and
+takes only the 10 ns step bound and the rounded clock. The offset and step
+decks take 10 ns ramp steps and complete at the three corners.

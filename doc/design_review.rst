@@ -365,7 +365,66 @@ on their schematics.
      - Not mended in three attempts (design notes 6.7).
      - Row ``ripple_hold``, listed in signoff/pending.
 
-5. Runs outside CI
+5. Review of the landed ripple-reduction loop
+============================================
+
+A third review took the loop as first landed (one per-period fraction of
+0.43 to 0.58, hold on pMOS switches near vbp, Gm4 an nMOS pair) with the plan
+and the requirements, worked the cases from the netlist values and ran three
+chop decks and four short operating-point and noise decks. The loop was then
+built again with two gears and a hold on nMOS diffusion alone. Figures name
+their run, core extracted and the other blocks on their schematics.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 8 26 34
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, result
+   * - F1
+     - A full-scale step at a ph1 start moves the correction by 1.6 to
+       2.1 mV at the input, and the ripple stays above 50 uV for 35 us after
+       it. The chop bench stepped where the loop moves least.
+     - serious
+     - Slow gear: six updates after a power-up, every current of Gm3 drops
+       by 1/69, so each update takes a fraction near 1/120 of the remaining
+       difference. The chop bench steps at a ph1 start.
+     - XXF1
+   * - F2
+     - A trailing one-period window that straddles a fast-gear update reads
+       up to 10.5 times the update away from final, so most parts read a
+       first wake above 20 us on such windows.
+     - serious
+     - The output is read over whole periods aligned with the clk edge that
+       starts ph1, as the datasheet tells the ADC. Later wakes start in the
+       slow gear from the kept hold.
+     - XXF2
+   * - F3
+     - With 0.43 per update at ss_cold a part with 3 mV of raw offset
+       settles its ripple 45 us after E0.
+     - serious
+     - Fast gear of 0.5 to 0.9 for six updates, counted by a shift register
+       of five stages clocked in the CH1 gaps.
+     - XXF3
+   * - F4
+     - The p+ drains of the transfer and preset pMOS put about 40 pA into
+       each hold node at ff_hot, and the held correction drifts 44 uV/ms.
+     - serious
+     - Hold and integrator on nMOS diffusion alone at vbpc, Gm3 reaching
+       the integrator through nMOS switches that open in power-down, the
+       integrator tied to the hold in power-down, Gm4 a pMOS pair.
+     - XXF4
+   * - F5
+     - Gm4 and its returns add 3.1 nV/rtHz at the input at 200 kHz against
+       the loop's 2 nV/rtHz budget.
+     - minor
+     - Gm4 of about 18 uA/V with long returns.
+     - XXF5
+
+6. Runs outside CI
 ==================
 
 The runs below are make targets whose logs are committed in runs/. Misses are

@@ -10,8 +10,12 @@ The input chopper sits ahead of a folded-cascode first stage whose output
 chopper is placed inside both cascodes, so the first stage keeps its bandwidth
 at the 200 kHz chopper frequency and the mismatch of the input pair, sinks and
 loads is modulated away. A ripple-reduction loop removes the chopped offset
-at its source, so the outputs carry no square wave of 21 times the raw offset
-and an ADC may sample them at any instant.
+at its source, so once it has settled the square wave of 21 times the raw
+offset that chopping leaves on the outputs falls below 50 uV at the input
+(row ripple below). The loop updates its correction once a chopper period,
+at the clk edge that starts ph1, so the output must be read as averages
+over whole periods aligned with that edge; a full-scale signal step moves
+the correction by tens of microvolts for about a hundred periods.
 
 ## 1. Block diagram
 
@@ -39,14 +43,20 @@ halves, while a constant output drops out, and its output is chopped inside
 its folded cascode so that its own offset cancels over each period. The
 integrator is copied onto the hold in the CH1 gap before each ph1, so the
 correction is constant over every period that starts on a ph1 start and no
-one-period average moves while the loop converges. Gm4, an nMOS pair in stage
-1, turns the hold into a differential current at la and lb (above CH2p, where
-the loads' own mismatch is chopped), and returns its common-mode pull at xa
-and xb. The loop removes about half of the remaining raw offset in each
-period (row rrl_fraction, 0.50 at tt, 0.43 at ss_cold and 0.58 at ff_hot in
-`signoff sim signoff/apuchop.toml rrl`, core extracted), is frozen from the output reset until one whole
-period after it opens, and keeps its hold through power-down. After
-power-up the hold is tied to vbp until the loop's first update.
+aligned one-period average moves while the loop converges. Gm4, a pMOS pair
+in stage 1, turns the hold into a differential current at xa and xb, the
+input-pair drains below CH2n, where the raw offset is a DC current.
+
+After a power-up the loop makes six updates in a fast gear, then runs a slow
+gear for good, in which every current of Gm3 is 69 times lower (rows
+rrl_fast and rrl_slow, read by the loop's block bench `rrl`). A five-stage
+shift register clocked in the CH1 gaps counts the fast updates. The
+integrator and the hold sit at vbpc on nMOS diffusion alone, Gm3 reaches the
+integrator through nMOS switches that open in power-down, and the integrator
+stays tied to the hold there, so the hold keeps its correction through
+power-down and a later wake starts from it in the slow gear. The loop is
+frozen from the output reset until one whole period after it opens, and
+after power-up the hold is tied to vbpc until the first update.
 
 Each block is one hand-written subcircuit under `spice/`. The sequencer is
 `rtl/apuchop_seq.sv`, synthesised onto the kit's sg13g2 cells by
