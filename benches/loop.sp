@@ -55,10 +55,13 @@ xrrl   outp outn ia ib ph1 ph2 c1 c1b c2 c2b clk_h clk_hb rst rstb ben vbp vbpc 
 + vbnc vbnf avdd 0 apuchop_rrl
 
 .options method=gear maxord=2 reltol=5e-4
-* Operating point from a transient with ramped supplies, as in rig.inc
+* Operating point from a transient with ramped supplies, as in rig.inc, but
+* 7 us long: with the clock held there are no edges after the ramp. The 2 ns
+* step stays, because a 10 ns step lets the freeze latch m of the
+* ripple-reduction loop power up high, which moves its hold and the loop gain.
 
 .control
-optran 0 0 0 2n 10u 5u
+optran 0 0 0 2n 7u 5u
 
 * differential, voltage then current
 alter @vinjp[acmag] = 0.5

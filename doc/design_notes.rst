@@ -403,6 +403,38 @@ drift                   266             179
 rewake                  276             205
 ======================  ==============  =============
 
+3.12 Shorter operating point of the loop bench
+----------------------------------------------
+
+Each AC sweep of the loop bench computes its own operating point, so one run
+takes four transient operating points. At tt one of them took 82 s of CPU
+time and the sweep of 441 points that follows it 0.9 s, so fewer points a
+decade would save nothing and the cut is in the transient.
+
+A 10 ns step in place of 2 ns took 20 s for each operating point, but the DC
+loop gain then read 0.13 dB lower and the common-mode phase margin 0.08
+degree higher at tt (vicm 0.6 V). With the clock held, the freeze latch m of
+the ripple-reduction loop is never sampled and keeps the state that the
+supply ramp leaves. It powered up low with 2 ns steps and high with 10 ns
+steps. With m high the integrator is tied to the hold, the pair is still
+charging towards vbpc after 10 us, and the 4.5 mV that the hold then differs
+by reaches the stage-1 tail through Gm4. A 50 ns step stalled in the first
+operating point and was stopped after 230 s. The 2 ns step is kept, and the
+transient now stops 2 us after the end of the 5 us ramp. The DC loop gain is
+read to 0.1 dB, since it follows the hold, which still moves after 7 us, and each
+phase margin to 0.05 degree. The runs at vicm 0.6 V compare as follows (CPU
+time of one run on the shared machine).
+
+========  ==========  ===========  ==========  ===========  ==========  ========
+Corner    Transient   pm_dm (deg)  loop_dm_db  pm_cm (deg)  loop_cm_db  CPU (s)
+========  ==========  ===========  ==========  ===========  ==========  ========
+tt        10 us       75.6168      108.858     60.0537      125.305     264
+tt        7 us        75.6179      108.875     60.0638      125.330     205
+tt        6 us        75.6243      108.924     60.0739      125.404     192
+ss_cold   10 us       76.5785      114.163     62.7917      131.897     565
+ss_cold   7 us        76.5771      114.221     62.7974      131.997     400
+========  ==========  ===========  ==========  ===========  ==========  ========
+
 4. Sequencer
 ============
 
