@@ -17,6 +17,8 @@ import results_table  # noqa: E402
 
 HEADER = ["Row", "Limit", "Unit", "tt", "ss_cold", "ff_hot", "Status"]
 BLOCKS = ["source", "characteristics", "design", "mismatch", "sequencer", "model", "mismatch30", "pending"]
+LOOP_ROWS = ["rrl_fast", "rrl_slow", "rrl_fast_updates", "ripple_settle", "step_ripple", "ripple_hold", "ripple",
+             "wake", "wake_aligned", "wake_mismatch"]
 SUMMARY_HEADER = ["figure", "condition", "n", "mean", "sigma", "worst", "sample", "unit"]
 UNITS = {"_pct": "%", "_uv": "uV", "_ua": "uA", "_us": "us", "_mhz": "MHz", "_khz": "kHz", "_ns": "ns",
          "_mv": "mV", "_v": "V", "_db": "dB", "_deg": "deg"}
@@ -120,6 +122,30 @@ def row_table(rows):
     body = [[f"``{row['Row']}``", row["About"], row["Limit"], row["Unit"], row["tt"], row["ss_cold"],
              row["ff_hot"], row["Status"]] for row in rows]
     return list_table(header, body, [12, 30, 12, 6, 10, 10, 10, 10])
+
+
+def loop_block(rows, run=None):
+    """The loop's rows in their own order, whatever their group, and the hold's
+    common mode that the rrl bench prints at each corner of a run."""
+    by_name = {row["Row"]: row for row in rows}
+    missing = [name for name in LOOP_ROWS if name not in by_name]
+    if missing:
+        raise DatasheetError(f"rows {', '.join(missing)} of the loop table are missing")
+    body = [[f"``{name}``", by_name[name]["Limit"], by_name[name]["Unit"], by_name[name]["tt"],
+             by_name[name]["ss_cold"], by_name[name]["ff_hot"], by_name[name]["Status"]] for name in LOOP_ROWS]
+    if run is not None:
+        held = {}
+        for corner, parameters, path in runs.bench_runs(run, "rrl", "run.log"):
+            printed = runs.read_printed(path)
+            if parameters or corner in held:
+                raise DatasheetError(f"{path}: the rrl bench runs once at each corner")
+            if "hold_cm_v" not in printed:
+                raise DatasheetError(f"{path} prints no hold_cm_v")
+            held[corner] = f"{printed['hold_cm_v']:.3f}"
+        body.append(["``rrl.hold_cm_v``", "", "V"] + [held.get(corner, "n/a") for corner in runs.CORNERS]
+                    + ["printed"])
+    return list_table(["Row", "Limit", "Unit", "tt", "ss_cold", "ff_hot", "Status"], body,
+                      [18, 20, 8, 14, 14, 14, 12])
 
 
 def unit_of(name):
@@ -226,7 +252,8 @@ def render(run, readme, configs, mismatch30, pending, model_run=None):
     rows = rows_from_run(run, configs) if run is not None else rows_from_readme(readme)
     groups = grouped(rows, read_specs(configs))
     blocks = {"source": source_block(run, readme), "model": model_block(model_run or run, groups["model"]),
-              "mismatch30": mismatch30_block(mismatch30), "pending": pending_block(pending)}
+              "mismatch30": mismatch30_block(mismatch30), "pending": pending_block(pending),
+              "loop": loop_block(rows, run)}
     for name in ("characteristics", "design", "mismatch", "sequencer"):
         blocks[name] = row_table(groups[name]) if groups[name] else "The run holds no such rows."
     return blocks

@@ -9,6 +9,7 @@ import sys
 import tomllib
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import ripple_post  # noqa: E402
 import wave  # noqa: E402
 
 CORNERS = ["tt", "ss_cold", "ff_hot"]
@@ -146,6 +147,87 @@ def read_step(path):
     if len(time) < 2:
         raise RunError(f"{path}: fewer than two points")
     return time, vout
+
+
+# ----------------------------------------------------------------------------
+# Whole periods of the chop bench's output
+# ----------------------------------------------------------------------------
+def aligned_periods(path, gain, first, period, count, last=1.5e-6):
+    """Each whole period of v(vdiff) from first: its start, average and ripple
+    at the input (as ripple_post reads it), and its points as time and
+    distance from the average at the input (uV)."""
+    if not (math.isfinite(gain) and gain >= 1):
+        raise RunError(f"gain of {gain} cannot refer the output to the input")
+    try:
+        time, data = wave.read_columns(path, ["vdiff"])
+    except wave.WaveError as error:
+        raise RunError(str(error)) from None
+    vdiff = data["vdiff"]
+    finish = first + count * period
+
+    # The run ends on the last period's end, which rounding can put a hair
+    # past the last point.
+    if time[0] > first or time[-1] < finish - 1e-9 * period:
+        raise RunError(f"{path} runs from {time[0]:.4g} to {time[-1]:.4g} s, not over "
+                       f"{first:.4g} to {finish:.4g} s")
+    periods = []
+    for index in range(count):
+        begin = first + index * period
+        end = min(begin + period, time[-1])
+        try:
+            mean = wave.average(time, vdiff, begin, end)
+            ripple = ripple_post.period_ripple(time, vdiff, begin, end - begin, last)
+        except wave.WaveError as error:
+            raise RunError(f"{path}: {error}") from None
+        inside = [number for number, instant in enumerate(time) if begin <= instant <= end]
+        periods.append({
+            "begin": begin,
+            "mean": mean,
+            "ripple_uv": 1e6 * ripple / gain,
+            "time": [time[number] for number in inside],
+            "deviation_uv": [1e6 * (vdiff[number] - mean) / gain for number in inside],
+        })
+    return time, vdiff, periods
+
+
+# The chop bench's nominal run at tt, vicm 1.1 V: the zero segment ends at a
+# ph1 start, where +20 mV steps in, and -20 mV follows two periods later.
+STEP_RUN = os.path.join("spec", "chop", "tt_vicm_1.1")
+STEP_ZERO_END = 37.5e-6
+STEP_PERIOD = 5e-6
+STEP_LAST = 1.5e-6
+
+
+def read_step_run(run):
+    """Gain, step_ripple_uv and the five whole periods from one period before
+    the first step, each flagged where row step_ripple reads it."""
+    folder = os.path.join(run, STEP_RUN)
+    log = os.path.join(folder, "run.log")
+    printed = read_printed(log)
+    for name in ("gain", "step_ripple_uv"):
+        if name not in printed:
+            raise RunError(f"{log} prints no {name}")
+    first = STEP_ZERO_END - STEP_PERIOD
+    time, vdiff, periods = aligned_periods(os.path.join(folder, "chop.txt"), printed["gain"], first,
+                                           STEP_PERIOD, 5, STEP_LAST)
+
+    # The row reads the period after each step's own period
+    for index, entry in enumerate(periods):
+        entry["read"] = index in (2, 4)
+
+    # The waveform must give the row's own figure, or it is not the run's
+    drawn, printed_ripple = largest_read_ripple(periods), printed["step_ripple_uv"]
+    if abs(drawn - printed_ripple) > 1e-2 * abs(printed_ripple) + 0.1:
+        raise RunError(f"{log} prints step_ripple_uv = {printed_ripple:.4g}, its chop.txt gives {drawn:.4g}")
+    return {"gain": printed["gain"], "step_ripple_uv": printed_ripple, "time": time, "vdiff": vdiff,
+            "periods": periods}
+
+
+def largest_read_ripple(periods):
+    read = [entry["ripple_uv"] for entry in periods if entry["read"]]
+    if not read:
+        raise RunError("no period is read by row step_ripple")
+    return max(read)
 
 
 # ----------------------------------------------------------------------------

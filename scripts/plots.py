@@ -242,12 +242,57 @@ def plot_ripple(run, out, configs):
     save(figure, os.path.join(out, "ripple.png"))
 
 
+# ----------------------------------------------------------------------------
+# Output around the signal steps, nominal part
+# ----------------------------------------------------------------------------
+def plot_step(run, out, configs):
+    kind = runs.netlist_kind(run)
+    step = runs.read_step_run(run)
+    time, vdiff, periods, gain = step["time"], step["vdiff"], step["periods"], step["gain"]
+    first, finish = periods[0]["begin"], periods[-1]["begin"] + PERIOD
+    kept = [index for index, instant in enumerate(time) if first <= instant <= finish]
+
+    figure, (upper, lower) = plt.subplots(2, 1, sharex=True, figsize=(8, 5.5))
+    upper.plot([time[index] * 1e6 for index in kept], [vdiff[index] * 1e3 for index in kept],
+               linewidth=0.6, label="outp - outn")
+    upper.step([entry["begin"] * 1e6 for entry in periods] + [finish * 1e6],
+               [entry["mean"] * 1e3 for entry in periods] + [periods[-1]["mean"] * 1e3],
+               where="post", color="black", linewidth=1.0, label="average over each period from ph1")
+    upper.set_ylabel("differential output (mV)")
+    upper.legend(loc="upper right", fontsize=7)
+
+    for entry in periods:
+        begin = entry["begin"]
+        lower.plot([instant * 1e6 for instant in entry["time"]], entry["deviation_uv"], color="tab:blue",
+                   linewidth=0.7)
+        shade = 0.3 if entry["read"] else 0.12
+        for half_end in (begin + PERIOD / 2, begin + PERIOD):
+            lower.axvspan((half_end - runs.STEP_LAST) * 1e6, half_end * 1e6, color="grey", alpha=shade, linewidth=0)
+        text = f"{entry['ripple_uv']:.3g} uV" if entry["ripple_uv"] < 1e3 else f"{entry['ripple_uv'] / 1e3:.3g} mV"
+        lower.text((begin + PERIOD / 2) * 1e6, 1.35 * RIPPLE_LIMIT, text, ha="center", va="top", fontsize=7)
+    for bound in (-RIPPLE_LIMIT, RIPPLE_LIMIT):
+        lower.axhline(bound, color="tab:red", linewidth=0.8, linestyle="--")
+    lower.set_ylim(-1.5 * RIPPLE_LIMIT, 1.5 * RIPPLE_LIMIT)
+    lower.set_xlabel("time (us)")
+    lower.set_ylabel("output - period average,\nat the input (uV)")
+    lower.set_title(f"ripple of each period; step_ripple reads the dark windows: {step['step_ripple_uv']:.3g} uV",
+                    fontsize=9)
+    for axis in (upper, lower):
+        for start in range(len(periods) + 1):
+            axis.axvline((first + start * PERIOD) * 1e6, color="grey", linewidth=0.4)
+        axis.grid(axis="y", linewidth=0.3)
+    title(figure, f"+20 mV and -20 mV steps at a ph1 start, tt, vicm 1.1 V, gain {gain:.4g} (chop bench)", run,
+          kind)
+    save(figure, os.path.join(out, "step.png"))
+
+
 PLOTS = {
     "chain":    plot_chain,
     "loop":     plot_loop,
     "noise":    plot_noise,
     "mismatch": plot_mismatch,
     "model":    plot_model,
+    "step":     plot_step,
 }
 
 # Drawn only on request, from the folder that make ripple-plot writes

@@ -188,3 +188,99 @@ def test_read_samples_garbled(tmp_path, text):
 def test_read_samples_missing(tmp_path):
     with pytest.raises(runs.RunError):
         runs.read_samples(str(tmp_path / "values.csv"), "chop.offset_uv", CONFIGS)
+
+
+# ----------------------------------------------------------------------------
+# Whole periods around the chop bench's steps
+# ----------------------------------------------------------------------------
+STEP_CASE = os.path.join(CASES, "step_run")
+STEP_FOLDER = os.path.join("spec", "chop", "tt_vicm_1.1")
+
+
+def step_copy(tmp_path, wave_change=None, log_change=None):
+    """The step case in tmp_path, its chop.txt and run.log passed through the changes."""
+    folder = tmp_path / "run" / STEP_FOLDER
+    for name, change in (("chop.txt", wave_change), ("run.log", log_change)):
+        text = open(os.path.join(STEP_CASE, STEP_FOLDER, name)).read()
+        if change is not None:
+            text = change(text)
+        if text is not None:
+            write(folder / name, text)
+    return str(tmp_path / "run")
+
+
+def test_step_run_known_steps():
+    step = runs.read_step_run(STEP_CASE)
+    assert (step["gain"], step["step_ripple_uv"]) == (20.0, 40.0)
+    periods = step["periods"]
+    assert [entry["begin"] for entry in periods] == pytest.approx([32.5e-6, 37.5e-6, 42.5e-6, 47.5e-6, 52.5e-6])
+    assert [entry["mean"] for entry in periods] == pytest.approx([0.0, 0.4, 0.4, -0.4, -0.4], abs=1e-4)
+    assert [entry["ripple_uv"] for entry in periods] == pytest.approx([30, 2000, 40, 1500, 20], rel=1e-2)
+    assert [entry["read"] for entry in periods] == [False, False, True, False, True]
+
+
+def test_step_run_deviation_keeps_its_sign():
+    periods = runs.read_step_run(STEP_CASE)["periods"]
+    read = periods[2]
+    by_time = dict(zip(read["time"], read["deviation_uv"]))
+    early = [value for instant, value in by_time.items() if 43.0e-6 < instant < 44.5e-6]
+    late = [value for instant, value in by_time.items() if 45.5e-6 < instant < 47.0e-6]
+    assert early and late
+    assert all(value == pytest.approx(40, rel=1e-2) for value in early)
+    assert all(value == pytest.approx(-40, rel=1e-2) for value in late)
+
+
+def test_aligned_periods_refer_to_the_input():
+    path = os.path.join(STEP_CASE, STEP_FOLDER, "chop.txt")
+    _, _, periods = runs.aligned_periods(path, 40.0, 42.5e-6, 5e-6, 1)
+    assert periods[0]["ripple_uv"] == pytest.approx(20, rel=1e-2)
+    assert max(periods[0]["deviation_uv"]) == pytest.approx(20, rel=1e-2)
+
+
+@pytest.mark.parametrize("gain", [0.5, -20.0, float("nan")])
+def test_aligned_periods_refuse_a_gain(gain):
+    with pytest.raises(runs.RunError):
+        runs.aligned_periods(os.path.join(STEP_CASE, STEP_FOLDER, "chop.txt"), gain, 42.5e-6, 5e-6, 1)
+
+
+def replace_line(number, new):
+    def change(text):
+        lines = text.splitlines(keepends=True)
+        lines[number] = new
+        return "".join(lines)
+    return change
+
+
+@pytest.mark.parametrize("wave_change, log_change", [
+    (lambda text: None, None),                                                 # no chop.txt
+    (None, lambda text: None),                                                 # no run.log
+    (None, lambda text: text.replace("gain    ", "gains   ")),                 # no gain
+    (None, lambda text: text.replace("step_ripple_uv", "ripple_step_uv")),     # no step ripple
+    (None, lambda text: text.replace("2.000000e+01", "-2.000000e+01")),        # negative gain
+    (None, lambda text: text.replace("4.000000e+01", "8.000000e+01")),         # not the run's figure
+    (None, lambda text: text.replace("4.000000e+01", "2.000000e+01")),         # the smaller period
+    (replace_line(400, " 4.000000e-05  4.4e-01  1.0e+00\n"), None),            # two vectors
+    (replace_line(400, " 4.000000e-05  high\n"), None),                        # not a number
+    (replace_line(400, " 4.000000e-05  nan\n"), None),                         # not finite
+    (lambda text: "".join(text.splitlines(keepends=True)[:-40]), None),        # cut short
+    (lambda text: "".join(text.splitlines(keepends=True)[150:]), None),        # starts late
+    (lambda text: "", None),                                                   # empty
+])
+def test_step_run_garbled(tmp_path, wave_change, log_change):
+    with pytest.raises(runs.RunError):
+        runs.read_step_run(step_copy(tmp_path, wave_change, log_change))
+
+
+def test_step_run_copy_reads_as_the_case(tmp_path):
+    assert runs.read_step_run(step_copy(tmp_path))["periods"][2]["ripple_uv"] == pytest.approx(40, rel=1e-2)
+
+
+@pytest.mark.parametrize("ripples, largest", [([30, 2000, 40, 1500, 20], 40), ([30, 2000, 20, 1500, 40], 40)])
+def test_step_ripple_is_the_larger_read_period(ripples, largest):
+    periods = [{"ripple_uv": value, "read": index in (2, 4)} for index, value in enumerate(ripples)]
+    assert runs.largest_read_ripple(periods) == largest
+
+
+def test_step_ripple_without_read_periods_fails():
+    with pytest.raises(runs.RunError):
+        runs.largest_read_ripple([{"ripple_uv": 40, "read": False}])
