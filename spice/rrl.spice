@@ -9,7 +9,7 @@
 * out. The integrator (ip, in) is copied onto the hold (ia, ib) in the CH1 gap
 * before ph1, so Gm4 sees a correction that is constant over every period.
 *
-* The loop runs a fast gear for about five updates after a power-up and a
+* The loop runs a fast gear for six updates after a power-up and a
 * slow gear after that, by scaling every current of Gm3 by 1/69 in weak
 * inversion. The integrator and hold nodes carry nMOS diffusion alone, and
 * Gm3 reaches the integrator through nMOS switches that open in power-down.
@@ -145,13 +145,13 @@ xslow  g5     slow           avdd vss rrl_inv
 * weak inversion in both gears, where gm follows the current, so the ratio of
 * the two fractions follows the unit count. Fingers of 2 um on both sides keep
 * the narrow-width shift of the threshold out of the ratio.
-xbn3f  vcf    vbp   avdd avdd sg13_hv_pmos w=1u l=27.5u ng=1   $ 0.18 uA at tt, sets both fractions
+xbn3f  vcf    vbp   avdd avdd sg13_hv_pmos w=1u l=27u   ng=1   $ 0.19 uA at tt, sets both fractions
 xbn3c  vcf    vcf   vbn3 vss  sg13_hv_nmos w=1u l=8u   ng=1   $ fold-cascode unit, sets the fold one sink Vgs above vss
 xbn3d  vbn3   vbn3  vss  vss  sg13_hv_nmos w=2u l=8u   ng=1
 xbn3x  dx     vbn3  vss  vss  sg13_hv_nmos w=136u l=8u ng=68
 xbn3s  vbn3   slow  dx   vss  sg13_hv_nmos w=2u l=0.45u ng=1
 xbp3f  vbp3   vbn3  vss  vss  sg13_hv_nmos w=2u l=8u   ng=1
-xbp3d  vbp3   vbp3  avdd avdd sg13_hv_pmos w=8u l=8u   ng=4    $ four tail units, 0.09 uA a tail
+xbp3d  vbp3   vbp3  avdd avdd sg13_hv_pmos w=8u l=8u   ng=4    $ four tail units, a quarter of the sink current a tail
 
 * ----------------------------------------------------------------------------
 * Sampling pairs and read switches
@@ -178,12 +178,12 @@ xron   outn   frz  hn   vss  sg13_hv_nmos w=1u l=0.45u ng=1
 * Node a takes the live outp device and the held outn device, so a and b
 * differ by the live-minus-held difference of outp minus that of outn.
 * Wells on the sources, which sit near 1.7 V above outputs of up to 1.1 V.
-xtp    sp     vbp3 avdd avdd sg13_hv_pmos w=2u l=8u ng=1    $ 0.09 uA fast, 1 nA slow
+xtp    sp     vbp3 avdd avdd sg13_hv_pmos w=2u l=8u ng=1    $ 47 nA fast, 0.7 nA slow
 xtn    sn     vbp3 avdd avdd sg13_hv_pmos w=2u l=8u ng=1
-xia1   a      outp sp   avdd sg13_hv_pmos w=16u l=0.5u ng=2   $ W/L 8: weak inversion at 45 nA, so gm follows the current
-xib1   b      hp   sp   avdd sg13_hv_pmos w=16u l=0.5u ng=2
-xia2   b      outn sn   avdd sg13_hv_pmos w=16u l=0.5u ng=2
-xib2   a      hn   sn   avdd sg13_hv_pmos w=16u l=0.5u ng=2
+xia1   a      outp sp   avdd sg13_hv_pmos w=8u l=1u ng=1   $ W/L 8: weak inversion at 23 nA, so gm follows the current
+xib1   b      hp   sp   avdd sg13_hv_pmos w=8u l=1u ng=1
+xia2   b      outn sn   avdd sg13_hv_pmos w=8u l=1u ng=1
+xib2   a      hn   sn   avdd sg13_hv_pmos w=8u l=1u ng=1
 
 * ----------------------------------------------------------------------------
 * Folded cascode, chopped at its low-impedance nodes
@@ -192,7 +192,7 @@ xib2   a      hn   sn   avdd sg13_hv_pmos w=16u l=0.5u ng=2
 * chopped node and comes back through that node's conductance unchopped. The
 * sinks and loads are long, and every current scales with the gear, so that
 * conductance stays near 1 % of Gm3 in both gears.
-xska   a      vbn3 vss  vss  sg13_hv_nmos w=2u l=8u ng=1    $ 0.36 uA fast, unit of the gear diode
+xska   a      vbn3 vss  vss  sg13_hv_nmos w=2u l=8u ng=1    $ 0.19 uA fast, unit of the gear diode
 xskb   b      vbn3 vss  vss  sg13_hv_nmos w=2u l=8u ng=1
 xcn1   a      c1   fa   vss  sg13_hv_nmos w=1u l=0.45u ng=1
 xcn2   b      c1   fb   vss  sg13_hv_nmos w=1u l=0.45u ng=1
@@ -201,7 +201,7 @@ xcn4   b      c2   fa   vss  sg13_hv_nmos w=1u l=0.45u ng=1
 xfca   gp3    vcf  fa   vss  sg13_hv_nmos w=1u l=8u ng=1    $ fold a sink Vgs above vss in both gears
 xfcb   gn3    vcf  fb   vss  sg13_hv_nmos w=1u l=8u ng=1
 
-xlda   la     cmc3 avdd avdd sg13_hv_pmos w=4u l=10u ng=1   $ about 0.3 uA fast
+xlda   la     cmc3 avdd avdd sg13_hv_pmos w=4u l=10u ng=1   $ about 0.17 uA fast
 xldb   lb     cmc3 avdd avdd sg13_hv_pmos w=4u l=10u ng=1
 xcp1   la     c1b  ka   avdd sg13_hv_pmos w=1u l=0.4u ng=1
 xcp2   lb     c1b  kb   avdd sg13_hv_pmos w=1u l=0.4u ng=1
@@ -222,7 +222,7 @@ xisn   gn3    ben  in   vss  sg13_hv_nmos w=1u l=0.45u ng=1
 * vbpc leaves the Gm4 tail in saturation at every corner and lets the nMOS
 * transfer switches conduct. The vbpc-side currents set cmc3, so a rise of
 * the integrator common mode lowers the load current.
-xct1   sc1    vbn3 vss  vss  sg13_hv_nmos w=2u l=8u  ng=1   $ 0.36 uA fast
+xct1   sc1    vbn3 vss  vss  sg13_hv_nmos w=2u l=8u  ng=1   $ 0.19 uA fast
 xct2   sc2    vbn3 vss  vss  sg13_hv_nmos w=2u l=8u  ng=1
 xcs1   dsig   ip   sc1  vss  sg13_hv_nmos w=1u l=4u  ng=1   $ linear over the +/-0.2 V of the integrator
 xcr1   cmc3   vbpc sc1  vss  sg13_hv_nmos w=1u l=4u  ng=1
