@@ -574,3 +574,44 @@ leaked from avdd to 2.99 V, where the inverter after it conducted. Weak
 keepers (1 um by 4 um) on m and m2 make both latches static, and the bench
 reads 0.49 uA (``signoff sim signoff/apuchop.toml sleep --corner ff_hot``,
 core extracted).
+
+6.9 Gm4 noise
+-------------
+
+Gm4's added noise is read from ``.noise`` of the closed amplifier at tt with
+the hold tied to vbpc + 0.1 V, as the root-sum-square difference of the input
+noise at 200 kHz with and without Gm4. With its own nMOS returns (2.8 um by
+8 um from vbs) the pair and returns added 2.52 nV/rtHz at 27 C and 2.98 at
+125 C, against 2 nV/rtHz. A return carries the pair's common-mode current at
+the sinks' gm/I, so it adds the noise of that much more sink. Widening the
+sinks by the same current would add the same noise. The returns were
+therefore dropped and the xrefn fingers narrowed from 4 um to 3.89 um, so
+the sinks carry the extra 0.35 P unit at their own width and their gm rises
+by half as much. The pair went from 4 um to 3.3 um wide, which leaves the
+range just above 3 uA at ss_cold. Fingers of 3.885 um put the PCell's
+contacts off the 5 nm grid, so 3.89 um is drawn.
+
+The figures below compare the two versions (schematic core, sweep of the
+hold difference at the hold common mode vbpc + 0.1 V). The common-mode
+current is the net current into xa and xb together, read as the change of
+the fold current against the core without Gm4.
+
+======================================  ==============  ==============
+Figure                                  Returns         Sinks
+======================================  ==============  ==============
+gm at tt (uA/V)                         18.4            16.9
+Difference at 0.2 V, ss_cold (uA)       3.30            3.07
+Difference at 0.2 V, tt (uA)            3.55            3.28
+Difference at 0.2 V, ff_hot (uA)        3.87            3.56
+Added noise, 27 C (nV/rtHz)             2.52            2.32
+Added noise, 125 C (nV/rtHz)            2.98            2.70
+Common-mode current, tt (uA)            0.18            0.01
+======================================  ==============  ==============
+
+On the extracted core, row noise reads 24.79 and 29.47 nV/rtHz at 27 and
+125 C, against 24.97 and 29.63 with the returns. In the schematic figures the
+pair alone gives 1.86 and 2.18 nV/rtHz, and the sink increase 1.39 and 1.59.
+Channel noise of the pair dominates, and it scales with gm, so a pair that
+still gives 3 uA at 0.2 V at ss_cold cannot reach 2 nV/rtHz at 125 C. The
+fold current moves by 0.01 uA at ss_cold and by at most 0.21 uA at ff_hot
+(read with 3.885 um fingers, which carry 0.13 % more sink current).

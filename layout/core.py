@@ -37,7 +37,7 @@ DEVICES = [
     ("xrefp",  "xst1.xrefp",  "p", 64, 4,    16, "rp",   "vbp",  "avdd"),
     ("xrefpc", "xst1.xrefpc", "p", 32, 1,     8, "vbs",  "vbpc", "rp"),
     ("xrefc",  "xst1.xrefc",  "n", 16, 1,     8, "vbs",  "vbnc", "rn"),
-    ("xrefn",  "xst1.xrefn",  "n", 64, 8,    16, "rn",   "vbs",  "vss"),
+    ("xrefn",  "xst1.xrefn",  "n", 62.24, 8, 16, "rn",   "vbs",  "vss"),
     ("xc2n1",  "xst1.xc2n1",  "n",  8, 0.45,  2, "xa",   "c1",   "fa"),
     ("xc2n2",  "xst1.xc2n2",  "n",  8, 0.45,  2, "xb",   "c1",   "fb"),
     ("xc2n3",  "xst1.xc2n3",  "n",  8, 0.45,  2, "xa",   "c2",   "fb"),
@@ -54,18 +54,16 @@ DEVICES = [
     ("xpcb",   "xst1.xpcb",   "p", 64, 4,    16, "o1n",  "vbpc", "kb"),
     ("xg4ta",  "xst1.xg4ta",  "p", 2.8, 4,    1, "s4",   "vbp",  "avdd"),
     ("xg4tb",  "xst1.xg4tb",  "p", 2.8, 4,    1, "s4",   "vbp",  "avdd"),
-    ("xg4a1",  "xst1.xg4a1",  "p",  4, 4,     1, "xa",   "ia",   "s4"),
-    ("xg4b1",  "xst1.xg4b1",  "p",  4, 4,     1, "xb",   "ib",   "s4"),
-    ("xg4b2",  "xst1.xg4b2",  "p",  4, 4,     1, "xb",   "ib",   "s4"),
-    ("xg4a2",  "xst1.xg4a2",  "p",  4, 4,     1, "xa",   "ia",   "s4"),
-    ("xg4ra",  "xst1.xg4ra",  "n", 2.8, 8,    1, "xa",   "vbs",  "vss"),
-    ("xg4rb",  "xst1.xg4rb",  "n", 2.8, 8,    1, "xb",   "vbs",  "vss"),
+    ("xg4a1",  "xst1.xg4a1",  "p", 3.3, 4,    1, "xa",   "ia",   "s4"),
+    ("xg4b1",  "xst1.xg4b1",  "p", 3.3, 4,    1, "xb",   "ib",   "s4"),
+    ("xg4b2",  "xst1.xg4b2",  "p", 3.3, 4,    1, "xb",   "ib",   "s4"),
+    ("xg4a2",  "xst1.xg4a2",  "p", 3.3, 4,    1, "xa",   "ia",   "s4"),
     ("dum1",   "dummy",       "p", 48, 2,     8, "avdd", "avdd", "avdd"),
     ("dum2",   "dummy",       "p", 48, 2,     8, "avdd", "avdd", "avdd"),
     ("dum3",   "dummy",       "p", 48, 2,     8, "avdd", "avdd", "avdd"),
     ("dum4",   "dummy",       "p", 48, 2,     8, "avdd", "avdd", "avdd"),
-    ("dum5",   "dummy",       "p",  4, 4,     1, "s4",   "s4",   "s4"),
-    ("dum6",   "dummy",       "p",  4, 4,     1, "s4",   "s4",   "s4"),
+    ("dum5",   "dummy",       "p", 3.3, 4,    1, "s4",   "s4",   "s4"),
+    ("dum6",   "dummy",       "p", 3.3, 4,    1, "s4",   "s4",   "s4"),
 ]
 
 # Gm4's pair sits in wells of its own, tied to its source s4
@@ -79,8 +77,8 @@ BODY = {name: "s4" for name in ("xg4a1", "xg4b1", "xg4b2", "xg4a2", "dum5", "dum
 # The sinks are too long to share a row and are stacked in the same
 # orientation with xrefn between them. Gm4's pair needs wells apart from the
 # avdd well, so it sits at the centre of n1 as A B B A between dummies, with
-# its returns beside it and its tail split over the ends of p6, so that s4
-# stays in c6. Flipped units have their source strap on top.
+# its tail split over the ends of p6, so that s4 stays in c6. Flipped units
+# have their source strap on top.
 ROWS = [
     ("n0", ["xn1", "xn3", "~xtail", "xn4", "xn2"]),
     ("p1", ["xp1", "xp3", "xtail", "xp4", "xp2"]),
@@ -89,8 +87,8 @@ ROWS = [
     ("p4", ["xrefp"]),
     ("p5", ["xlda", "xrefpc", "xldb"]),
     ("p6", ["xg4ta", "xpca", "xc2p1", "xc2p3", "xc2p4", "xc2p2", "xpcb", "xg4tb"]),
-    ("n1", ["xfca", "xc2n1", "xc2n3", "xg4ra", "dum5", "xg4a1", "xg4b1", "xg4b2", "xg4a2",
-            "dum6", "xg4rb", "xc2n4", "xc2n2", "xfcb"]),
+    ("n1", ["xfca", "xc2n1", "xc2n3", "dum5", "xg4a1", "xg4b1", "xg4b2", "xg4a2", "dum6",
+            "xc2n4", "xc2n2", "xfcb"]),
     ("n2", ["xscsa", "xrefc", "xscsb"]),
     ("n3", ["xsnka"]),
     ("n4", ["xrefn"]),
@@ -103,7 +101,7 @@ MIRROR = {
     "xn1": "xn2", "xn3": "xn4", "xp1": "xp2", "xp3": "xp4",
     "xina1": "xinb1", "xinb2": "xina2", "xlda": "xldb", "xpca": "xpcb",
     "xc2p1": "xc2p2", "xc2p3": "xc2p4", "xfca": "xfcb", "xc2n1": "xc2n2",
-    "xc2n3": "xc2n4", "xscsa": "xscsb", "xg4ta": "xg4tb", "xg4ra": "xg4rb",
+    "xc2n3": "xc2n4", "xscsa": "xscsb", "xg4ta": "xg4tb",
     "xg4a1": "xg4a2", "xg4b1": "xg4b2", "dum5": "dum6",
 }
 MIRROR_NET = {"sump": "sumn", "gp": "gn", "xa": "xb", "ya": "yb", "fa": "fb",
@@ -157,7 +155,6 @@ DROPS = [
     ("xg4a1",  "g",  1.4, "c6"), ("xg4a1", "s",  0.0, "c6"), ("xg4a1", "d", -1.4, "c7"),
     ("xg4b1",  "g",  1.4, "c6"), ("xg4b1", "s",  0.0, "c6"), ("xg4b1", "d", -1.4, "c7"),
     ("dum5",   "s",  0.0, "c6"),
-    ("xg4ra",  "d", -1.0, "c7"), ("xg4ra", "g",  1.0, "c7"),
     ("xscsa",  "d",  3.0, "c7"), ("xscsa", "g", -4.0, "c7"), ("xscsa", "s",  0.0, "c8"),
     ("xrefc",  "d",  0.0, "c7"), ("xrefc", "g", -1.5, "c7"), ("xrefc", "s",  1.5, "c8"),
     ("xsnka",  "d", -19.0, "c8"), ("xsnka", "g", 10.0, "c8"),

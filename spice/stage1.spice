@@ -24,7 +24,7 @@ xina2  xa  gp   s    avdd sg13_hv_pmos w=48u l=2u ng=8
 * ----------------------------------------------------------------------------
 * Cascoded sinks, below CH2n
 * ----------------------------------------------------------------------------
-xsnka  ya  vbs  vss  vss  sg13_hv_nmos w=96u l=8u ng=24   $ 12 local units, 120 uA, 768 um2
+xsnka  ya  vbs  vss  vss  sg13_hv_nmos w=96u l=8u ng=24   $ 12 local units, 120 uA and Gm4's half tail, 768 um2
 xsnkb  yb  vbs  vss  vss  sg13_hv_nmos w=96u l=8u ng=24
 xscsa  xa  vbnc ya   vss  sg13_hv_nmos w=24u l=1u ng=12   $ 12 NC units, keeps g_fold small
 xscsb  xb  vbnc yb   vss  sg13_hv_nmos w=24u l=1u ng=12
@@ -39,7 +39,7 @@ xscsb  xb  vbnc yb   vss  sg13_hv_nmos w=24u l=1u ng=12
 xrefp  rp  vbp  avdd avdd sg13_hv_pmos w=64u l=4u ng=16   $ 8 long P units, 80 uA, 256 um2
 xrefpc vbs vbpc rp   avdd sg13_hv_pmos w=32u l=1u ng=8    $ 8 PC units
 xrefc  vbs vbnc rn   vss  sg13_hv_nmos w=16u l=1u ng=8    $ 8 NC units, diode drain as at the sinks
-xrefn  rn  vbs  vss  vss  sg13_hv_nmos w=64u l=8u ng=16   $ 8 local units, 512 um2
+xrefn  rn  vbs  vss  vss  sg13_hv_nmos w=62.24u l=8u ng=16 $ 8 local units 2.8 % narrow, 498 um2
 
 * ----------------------------------------------------------------------------
 * CH2n, make-before-break
@@ -73,15 +73,15 @@ xpcb   o1n vbpc kb   avdd sg13_hv_pmos w=64u l=4u ng=16
 * The held correction (ia, ib) sits near vbpc, low enough for a pMOS pair
 * into the input-pair drains xa and xb, where the raw offset is a DC current.
 * Each half sits in a well of its own on s4, so body effect does not take
-* the tail's headroom. The returns take the pair's common-mode current back
-* out at xa and xb, so the fold currents and the output common mode stay put.
-xg4ta  s4  vbp  avdd avdd sg13_hv_pmos w=2.8u l=4u ng=1   $ 0.35 long P unit; 0.46 V across it at ss_cold, 0.30 V needed
+* the tail's headroom. The pair's common-mode current leaves through the
+* sinks, which the narrow xrefn fingers raise by the same 0.35 P unit. That
+* adds less noise than returns of their own, because the sinks' gm rises only
+* with the square root of their current.
+xg4ta  s4  vbp  avdd avdd sg13_hv_pmos w=2.8u l=4u ng=1   $ 0.35 long P unit; 0.43 V across it at ss_cold, 0.30 V needed
 xg4tb  s4  vbp  avdd avdd sg13_hv_pmos w=2.8u l=4u ng=1
-xg4a1  xa  ia   s4   s4   sg13_hv_pmos w=4u l=4u ng=1     $ W/L 2 per side: +/-3 uA within 0.2 V at ss_cold, where the tail falls to 5 uA
-xg4b1  xb  ib   s4   s4   sg13_hv_pmos w=4u l=4u ng=1     $ halves drawn ABBA
-xg4b2  xb  ib   s4   s4   sg13_hv_pmos w=4u l=4u ng=1
-xg4a2  xa  ia   s4   s4   sg13_hv_pmos w=4u l=4u ng=1
-xg4ra  xa  vbs  vss  vss  sg13_hv_nmos w=2.8u l=8u ng=1   $ 0.35 local unit, half the tail; gm/I of 4.4/V is set by vbs, not by L
-xg4rb  xb  vbs  vss  vss  sg13_hv_nmos w=2.8u l=8u ng=1
+xg4a1  xa  ia   s4   s4   sg13_hv_pmos w=3.3u l=4u ng=1   $ +/-3 uA within 0.2 V at ss_cold, where the tail falls to 5 uA
+xg4b1  xb  ib   s4   s4   sg13_hv_pmos w=3.3u l=4u ng=1   $ halves drawn ABBA
+xg4b2  xb  ib   s4   s4   sg13_hv_pmos w=3.3u l=4u ng=1
+xg4a2  xa  ia   s4   s4   sg13_hv_pmos w=3.3u l=4u ng=1
 
 .ends apuchop_stage1
