@@ -3,16 +3,16 @@ apuchop hold -- drift of the held ripple correction in power-down
 * hold.sp -- drift of the held ripple correction in power-down
 * ============================================================================
 * As in the loop's block bench, the sampling inputs see a square wave while
-* the amplifier runs with both choppers held straight, here 30 mV, so three
-* updates of the fast gear set the hold about 80 mV apart. The output shift
-* over those updates gives the input-referred correction per volt of hold
-* difference. The square
-* wave then stops, so the integrator comes back to the hold as in a settled
-* loop, the clock stops low, and the bias goes off with the output reset on,
-* as in power-down. After the entry the hold settles for some 40 us, while
-* the floating source of the Gm4 pair charges through its channel and its
-* gate capacitance pulls on the hold. That one-time step is printed, and the
-* drift is read from 70 to 100 us, 37 us into power-down.
+* the amplifier runs with both choppers held straight, here 30 mV for four
+* periods, and the output reset is low from the start, so four updates of the
+* fast gear from 7.5 us set the hold about 90 mV apart. The output shift over
+* the first three gives the input-referred correction per volt of hold
+* difference. The square wave then stops, so the integrator comes back to
+* the hold as in a settled loop, and the clock stops low. The output reset
+* rises at tsleep and the bias goes off 1 us later, as in power-down. A
+* joint entry over 100 ns stopped the run at ff_hot on a too small timestep
+* at node vcm. The hold's step over the first 35 us asleep is printed, and
+* the drift is read from 70 to 100 us.
 .include spice/core.spice
 
 .param vicm=1.1
@@ -44,13 +44,13 @@ xlclk  clk_d  clk_db clk_h clk_hb dvdd avdd 0 apuchop_lshift
 xben   en_d   dvdd dvdd 0 sg13g2_buf_1
 xien   en_db  en_d dvdd 0 sg13g2_inv_1
 xlen   en_d   en_db en_h en_hb dvdd avdd 0 apuchop_lshift
-vbias  biasg  0 pwl(0 {dvdd} {tsleep} {dvdd} {tsleep+100n} 0)
+vbias  biasg  0 pwl(0 {dvdd} {tsleep+1u} {dvdd} {tsleep+1.2u} 0)
 rbias  biasg  biass 1k
 cbias  biass  0 1p
 xbbias bias_d biass dvdd 0 sg13g2_buf_1
 xibias bias_db bias_d dvdd 0 sg13g2_inv_1
 xlbias bias_d bias_db ben benb dvdd avdd 0 apuchop_lshift
-vrst   rstg   0 pwl(0 {dvdd} 5.01u {dvdd} 5.03u 0 {tsleep} 0 {tsleep+100n} {dvdd})
+vrst   rstg   0 pwl(0 0 {tsleep} 0 {tsleep+200n} {dvdd})
 rrst   rstg   rsts 1k
 crst   rsts   0 1p
 xbrst  rst_d  rsts dvdd 0 sg13g2_buf_1
@@ -87,12 +87,12 @@ bhold vhold 0 v=v(ia)-v(ib)
 * ----------------------------------------------------------------------------
 * Correction per volt of hold difference, then the drift asleep
 * ----------------------------------------------------------------------------
-.meas tran v_before  find v(vdiff) at=12.4u
-.meas tran v_after   find v(vdiff) at=27.4u
-.meas tran h_before  find v(vhold) at=12.4u
-.meas tran h_after   find v(vhold) at=27.4u
+.meas tran v_before  find v(vdiff) at=7.4u
+.meas tran v_after   find v(vdiff) at=22.4u
+.meas tran h_before  find v(vhold) at=7.4u
+.meas tran h_after   find v(vhold) at=22.4u
 .meas tran uv_per_mv param='abs(1e3*(v_after-v_before)/21/(h_after-h_before))'
-.meas tran h_asleep  find v(vhold) at=33.5u
+.meas tran h_asleep  find v(vhold) at=34.5u
 .meas tran h_late    find v(vhold) at=70u
 .meas tran h_end     find v(vhold) at=100u
 .meas tran hold_mv   param='1e3*h_asleep'

@@ -145,7 +145,7 @@ xslow  g5     slow           avdd vss rrl_inv
 * weak inversion in both gears, where gm follows the current, so the ratio of
 * the two fractions follows the unit count. Fingers of 2 um on both sides keep
 * the narrow-width shift of the threshold out of the ratio.
-xbn3f  vcf    vbp   avdd avdd sg13_hv_pmos w=1u l=27u   ng=1   $ 0.19 uA at tt, sets both fractions
+xbn3f  vcf    vbp   avdd avdd sg13_hv_pmos w=1u l=25u   ng=1   $ 0.2 uA at tt, sets both fractions
 xbn3c  vcf    vcf   vbn3 vss  sg13_hv_nmos w=1u l=8u   ng=1   $ fold-cascode unit, sets the fold one sink Vgs above vss
 xbn3d  vbn3   vbn3  vss  vss  sg13_hv_nmos w=2u l=8u   ng=1
 xbn3x  dx     vbn3  vss  vss  sg13_hv_nmos w=136u l=8u ng=68
@@ -178,9 +178,9 @@ xron   outn   frz  hn   vss  sg13_hv_nmos w=1u l=0.45u ng=1
 * Node a takes the live outp device and the held outn device, so a and b
 * differ by the live-minus-held difference of outp minus that of outn.
 * Wells on the sources, which sit near 1.7 V above outputs of up to 1.1 V.
-xtp    sp     vbp3 avdd avdd sg13_hv_pmos w=2u l=8u ng=1    $ 47 nA fast, 0.7 nA slow
+xtp    sp     vbp3 avdd avdd sg13_hv_pmos w=2u l=8u ng=1    $ 50 nA fast, 0.7 nA slow
 xtn    sn     vbp3 avdd avdd sg13_hv_pmos w=2u l=8u ng=1
-xia1   a      outp sp   avdd sg13_hv_pmos w=8u l=1u ng=1   $ W/L 8: weak inversion at 23 nA, so gm follows the current
+xia1   a      outp sp   avdd sg13_hv_pmos w=8u l=1u ng=1   $ W/L 8: weak inversion at 25 nA, so gm follows the current
 xib1   b      hp   sp   avdd sg13_hv_pmos w=8u l=1u ng=1
 xia2   b      outn sn   avdd sg13_hv_pmos w=8u l=1u ng=1
 xib2   a      hn   sn   avdd sg13_hv_pmos w=8u l=1u ng=1
@@ -192,7 +192,7 @@ xib2   a      hn   sn   avdd sg13_hv_pmos w=8u l=1u ng=1
 * chopped node and comes back through that node's conductance unchopped. The
 * sinks and loads are long, and every current scales with the gear, so that
 * conductance stays near 1 % of Gm3 in both gears.
-xska   a      vbn3 vss  vss  sg13_hv_nmos w=2u l=8u ng=1    $ 0.19 uA fast, unit of the gear diode
+xska   a      vbn3 vss  vss  sg13_hv_nmos w=2u l=8u ng=1    $ 0.2 uA fast, unit of the gear diode
 xskb   b      vbn3 vss  vss  sg13_hv_nmos w=2u l=8u ng=1
 xcn1   a      c1   fa   vss  sg13_hv_nmos w=1u l=0.45u ng=1
 xcn2   b      c1   fb   vss  sg13_hv_nmos w=1u l=0.45u ng=1
@@ -222,7 +222,7 @@ xisn   gn3    ben  in   vss  sg13_hv_nmos w=1u l=0.45u ng=1
 * vbpc leaves the Gm4 tail in saturation at every corner and lets the nMOS
 * transfer switches conduct. The vbpc-side currents set cmc3, so a rise of
 * the integrator common mode lowers the load current.
-xct1   sc1    vbn3 vss  vss  sg13_hv_nmos w=2u l=8u  ng=1   $ 0.19 uA fast
+xct1   sc1    vbn3 vss  vss  sg13_hv_nmos w=2u l=8u  ng=1   $ 0.2 uA fast
 xct2   sc2    vbn3 vss  vss  sg13_hv_nmos w=2u l=8u  ng=1
 xcs1   dsig   ip   sc1  vss  sg13_hv_nmos w=1u l=4u  ng=1   $ linear over the +/-0.2 V of the integrator
 xcr1   cmc3   vbpc sc1  vss  sg13_hv_nmos w=1u l=4u  ng=1
