@@ -8,11 +8,14 @@ apuchop hold -- drift of the held ripple correction in power-down
 * fast gear from 7.5 us set the hold about 90 mV apart. The output shift over
 * the first three gives the input-referred correction per volt of hold
 * difference. The square wave then stops, so the integrator comes back to
-* the hold as in a settled loop, and the clock stops low. The output reset
-* rises at tsleep and the bias goes off 1 us later, as in power-down. A
-* joint entry over 100 ns stopped the run at ff_hot on a too small timestep
-* at node vcm. The hold's step over the first 35 us asleep is printed, and
-* the drift is read from 70 to 100 us.
+* the hold as in a settled loop, the clock stops low and the bias goes off at
+* tsleep, as in power-down, where the output reset is low too. A reset
+* raised at the entry stopped the run at ff_hot on a too small timestep at
+* node vcm. The Gm4 pair's floating source settles for some 100 us after
+* the entry and pulls the hold through its gate capacitance. Read from 70 to
+* 100 us, 100 to 200 us and 200 to 300 us at ff_hot, the drift fell from 9.9
+* to 4.8 and then -1.8 uV/ms at the input. The step up to 100 us is printed,
+* and the drift is read from 100 to 250 us.
 .include spice/core.spice
 
 .param vicm=1.1
@@ -33,7 +36,7 @@ rsp   ip0 inp 20
 rsn   in0 inn 20
 
 * ----------------------------------------------------------------------------
-* Loop clocks for six periods, bias off and reset on from tsleep
+* Loop clocks for six periods, bias off from tsleep
 * ----------------------------------------------------------------------------
 vclk   clkg   0 pulse(0 {dvdd} 2.5u 1n 1n {tper/2-1n} {tper} 6)
 rclk   clkg   clks 1k
@@ -44,13 +47,13 @@ xlclk  clk_d  clk_db clk_h clk_hb dvdd avdd 0 apuchop_lshift
 xben   en_d   dvdd dvdd 0 sg13g2_buf_1
 xien   en_db  en_d dvdd 0 sg13g2_inv_1
 xlen   en_d   en_db en_h en_hb dvdd avdd 0 apuchop_lshift
-vbias  biasg  0 pwl(0 {dvdd} {tsleep+1u} {dvdd} {tsleep+1.2u} 0)
+vbias  biasg  0 pwl(0 {dvdd} {tsleep} {dvdd} {tsleep+200n} 0)
 rbias  biasg  biass 1k
 cbias  biass  0 1p
 xbbias bias_d biass dvdd 0 sg13g2_buf_1
 xibias bias_db bias_d dvdd 0 sg13g2_inv_1
 xlbias bias_d bias_db ben benb dvdd avdd 0 apuchop_lshift
-vrst   rstg   0 pwl(0 0 {tsleep} 0 {tsleep+200n} {dvdd})
+vrst   rstg   0 0
 rrst   rstg   rsts 1k
 crst   rsts   0 1p
 xbrst  rst_d  rsts dvdd 0 sg13g2_buf_1
@@ -93,16 +96,16 @@ bhold vhold 0 v=v(ia)-v(ib)
 .meas tran h_after   find v(vhold) at=22.4u
 .meas tran uv_per_mv param='abs(1e3*(v_after-v_before)/21/(h_after-h_before))'
 .meas tran h_asleep  find v(vhold) at=34.5u
-.meas tran h_late    find v(vhold) at=70u
-.meas tran h_end     find v(vhold) at=100u
+.meas tran h_late    find v(vhold) at=100u
+.meas tran h_end     find v(vhold) at=250u
 .meas tran hold_mv   param='1e3*h_asleep'
 .meas tran step_uv   param='1e3*(h_late-h_asleep)*uv_per_mv'
-.meas tran hold_mv_per_ms param='1e3*(h_end-h_late)/30e-3'
+.meas tran hold_mv_per_ms param='1e3*(h_end-h_late)/150e-3'
 .meas tran drift_uv_per_ms param='hold_mv_per_ms*uv_per_mv'
 
 .options method=gear maxord=2 reltol=5e-4
 .save v(vdiff) v(vhold)
-.tran 2n 100u 0 10n
+.tran 2n 250u 0 10n
 .control
 optran 0 0 0 2n 10u 5u
 run

@@ -645,15 +645,44 @@ loop's block bench on the core's schematic.
 - A pair of W/L 64 in place of 32 raised the ratio to 119 at tt and 103 at
   ff_hot, so the pair stays small.
 
-XXGEAR
+The first block bench read the slow fraction from a change of about 70 uV
+in an output some 40 mV from zero, within the transient's tolerance at a
+reltol of 5e-4, and its slow figures moved by up to 30 % between neighbouring
+sizes. The square wave at the sampling inputs now turns to -5 times its
+amplitude for the slow updates, which move the output by about 0.4 mV each
+back towards zero, and the fast fraction is read from the second update,
+because the first takes in the period that starts with the clock and read
+10 % low at ss_cold.
 
-6.11 Release of the reset in the loop's block bench
----------------------------------------------------
+With the final sizes (pair 8 um by 1 um with its wells on avdd, bias feed
+25 um long, Gm4 without returns) the block bench reads 0.546, 0.651 and
+0.827 in the fast gear and 1/184, 1/145 and 1/95 in the slow gear at
+ss_cold, tt and ff_hot (``signoff sim signoff/apuchop.toml rrl --corner
+tt,ss_cold,ff_hot``, core extracted). The fast fraction spreads by 1.51 over
+the corners, because Gm3 is in weak inversion, where its gm follows the
+bias current over the absolute temperature, and that current follows the
+beta multiplier's rppd. The ratio of the two gears reads 100 at ss_cold, 94
+at tt and 78 at ff_hot for a unit count of 69, so the slow fraction spreads
+by 1.94 against the 1.78 that row ``rrl_slow`` allows. Of the configurations
+tried (pair 16 um by 0.5 um, 32 um by 0.5 um, 4 um by 0.5 um, 16 um by 2 um,
+8 um by 1 um, and half the integrator and hold at half the current), none
+brought the ratio's spread down, and the smaller currents raised the ratio
+at tt to 132. The row misses at ss_cold and is listed in signoff/pending.
+The step ripple, which the slow fraction's upper limit protects, reads 10
+to 25 uV (6.16).
 
-With the 10 ns step bound, the block bench stopped on 'timestep too small'
-at node clks when the reset was released 10 ns after a clock edge, and at
-node vcm when the 20 ns release was moved 200 ns later. The release now
-ramps over 100 ns, as the hold bench's power-down entry does.
+6.11 Output reset in the loop's benches
+---------------------------------------
+
+With the 10 ns step bound, the loop's block bench stopped on 'timestep too
+small' at tt at node clks when the output reset was released 10 ns after a
+clock edge, at node vcm when the 20 ns release was moved 200 ns later, and
+at node xlclk.ma with a 100 ns ramp. The hold bench stopped at ff_hot at
+node vcm when it raised the reset as it entered power-down, also with the
+bias ramped off 1 us later. Both benches now keep the reset low, as the chop
+bench does. The block bench then takes its first update one period after
+the clock starts, and the hold bench enters power-down with the reset low,
+as the macro does.
 
 6.12 Hold on nMOS diffusion
 ---------------------------

@@ -392,7 +392,12 @@ their run, core extracted and the other blocks on their schematics.
      - Slow gear: six updates after a power-up, every current of Gm3 drops
        by 1/69, so each update takes a fraction near 1/120 of the remaining
        difference. The chop bench steps at a ph1 start.
-     - XXF1
+     - Row ``step_ripple`` (chop bench, steps at a ph1 start, nominal part,
+       vicm 1.1 V): 10.9, 15.4 and 27.1 uV at ss_cold, tt and ff_hot, and 8.9
+       to 33.8 uV on the ten samples at tt. Row ``gain`` at that placing:
+       19.955 to 19.963 at the corners and 19.953 to 19.970 on the samples.
+       Row ``rrl_slow``: 1/184, 1/145 and 1/95. All from the clean-clone CI
+       run of commit afea575 (chop and rrl run folders).
    * - F2
      - A trailing one-period window that straddles a fast-gear update reads
        up to 10.5 times the update away from final, so most parts read a
@@ -408,7 +413,12 @@ their run, core extracted and the other blocks on their schematics.
      - serious
      - Fast gear of 0.5 to 0.9 for six updates, counted by a shift register
        of five stages clocked in the CH1 gaps.
-     - XXF3
+     - Rows ``rrl_fast`` (0.546, 0.651 and 0.827 at ss_cold, tt and ff_hot)
+       and ``rrl_fast_updates`` (6 at every corner), scratch runs of
+       ``signoff sim signoff/apuchop.toml rrl`` on the commit before afea575.
+       Row ``ripple_settle`` on the ten samples at tt in the CI run of
+       afea575: 0 to 15 us from E0. Row ``model_settle`` runs the model from
+       3 mV of raw offset at every corner.
    * - F4
      - The p+ drains of the transfer and preset pMOS put about 40 pA into
        each hold node at ff_hot, and the held correction drifts 44 uV/ms.
@@ -422,7 +432,11 @@ their run, core extracted and the other blocks on their schematics.
        the loop's 2 nV/rtHz budget.
      - minor
      - Gm4 of about 18 uA/V with long returns.
-     - XXF5
+     - Gm4 (pMOS pair of 3.3 um by 4 um, its common-mode current taken by
+       the sinks) adds 2.32 nV/rtHz at 27 C and 2.70 at 125 C (``.noise`` on
+       the schematic, design notes 6.13 and 6.15), against 2 nV/rtHz, after
+       three variants. Row ``noise`` on the extracted core: 24.79 and 29.47
+       nV/rtHz in a scratch run. Listed in signoff/pending.
 
 6. Runs outside CI
 ==================
