@@ -752,8 +752,11 @@ drains xa and xb, turns the held value into a correction current. The
 correction therefore changes only at ph1 starts and is constant over every
 chopper period that starts at ph1.
 
-The loop's rows are listed below, from the sign-off run of the clean-clone
-CI (extracted core, other blocks on schematic). A cell gives the range over
+The loop's rows are listed below by ``make plots`` from a sign-off run
+folder (extracted core, other blocks on schematic). The table has not been
+generated for this revision, because the clean-clone CI run of commit
+cf905a6 had not ended when it was committed. The figures of that run's
+folders stand in the design review, section 5. A cell gives the range over
 the runs at that corner: both common modes and ten samples for ``ripple``,
 three samples for ``ripple_settle``, ``wake_aligned`` and ``wake_mismatch``.
 The last line is the hold's common mode that the loop's block bench prints.
@@ -793,17 +796,17 @@ gear.
      - Updates
      - Fraction per period
      - Rows
-     - Full-scale step moves the correction by
+     - Row limit of the step ripple
    * - Fast
      - the first six after a power-up with the integrator at zero
      - 0.5 to 0.9
      - ``rrl_fast``, ``rrl_fast_updates``
-     - 2.3 to 4.1 mV at the input
+     - none, the fast gear ends before the first step
    * - Slow
      - every later update
      - 1/160 to 1/90
      - ``rrl_slow``
-     - 28 to 50 uV at the input
+     - 50 uV at the input (``step_ripple``)
 
 The loop's block bench (``rrl``) opens the loop at the sampling inputs,
 applies a square wave there and reads the share of it that one update
@@ -811,9 +814,12 @@ removes. A signal step is taken in by Gm3 for the rest of its half period,
 and the next half does not take it back. A full-scale output step of 400 mV
 at a ph1 start so reaches the integrator as about 189 mV of half-period
 difference, as 4.5 mV of raw offset would, and the next update moves the
-correction by the gear's fraction of that (the last column above, by
-calculation). The chop bench places its steps at a ph1 start, where the
-correction moves most, and its fast gear has ended before the first step.
+correction by the gear's fraction of that, by calculation 2.3 to 4.1 mV at
+the input in the fast gear and 28 to 50 uV in the slow gear. The measured
+step ripple in the slow gear, listed in the table of section 5.3, is about
+half of that estimate. The chop bench
+places its steps at a ph1 start, where the correction moves most, and its
+fast gear has ended before the first step.
 Row ``step_ripple`` reads the ripple over the period after each step on the
 nominal part at every corner, and the gain row is read at the same placing.
 ``make step-placing`` runs the steps 1.5 us and 3.5 us after a ph1 start at
@@ -824,8 +830,8 @@ tt. It has not been run for this revision, and its figures will be in
 
    Differential output of the chop bench's nominal run at tt and vicm 1.1 V
    around the +20 mV step at 37.5 us and the -20 mV step at 47.5 us, from
-   the sign-off run of the clean-clone CI (extracted core, other blocks on
-   schematic). Top, the output and its averages over the periods that start
+   the run folder of the clean-clone CI run of commit cf905a6 (extracted
+   core, other blocks on schematic). Top, the output and its averages over the periods that start
    at ph1. Bottom, each period's distance from its average referred to the
    input, with the 50 uV limit and the ripple of each period above it. The
    shaded windows are the last 1.5 us of each half, which the ripple rows
@@ -879,10 +885,11 @@ charge. Their nodes carry nMOS diffusion alone and sit at vbpc, where the
 nMOS transfer switches conduct at every corner (line ``rrl.hold_cm_v`` of
 the table above). Junction leakage moves the hold most at ff_hot. Row
 ``ripple_hold`` reads the drift there, referred to the input. Its bench sets
-the hold about 80 mV apart with three fast updates, stops the clock, turns
-the bias off with the output reset on and reads the drift from 37 to 67 us
-into power-down, after a one-time step while the Gm4 pair's floating source
-settles. The limit is 5 uV/ms at the input.
+the hold about 90 mV apart with four fast updates, stops the clock, turns
+the bias off with the output reset low, as in power-down, and reads the
+drift from 65 to 215 us into power-down, after a one-time step of about
+0.8 uV while the Gm4 pair's floating source settles. The limit is 5 uV/ms
+at the input.
 
 6. Wake sequence and power-down
 ===============================
@@ -1189,7 +1196,7 @@ where a bench exists, and no release is cut while one stands.
 
 .. end datasheet-pending
 
-The runs outside CI are listed in the design review, section 5. Of these,
+The runs outside CI are listed in the design review, section 6. Of these,
 one sample of the ten-sample run at ss_cold (``make mismatch-corners``)
 stopped on a simulator time-step error, and its cause was not traced. The
 noise row is an estimate from ``.noise`` and not a measurement of the

@@ -693,7 +693,15 @@ from a 1 um HV nMOS drain (scratch decks, no mismatch). The hold and the
 integrator now carry nMOS diffusion alone and sit at vbpc, where the nMOS
 transfer switches conduct at ss_cold and 3.0 V. Gm3's pMOS cascodes reach
 the integrator through nMOS switches that open in power-down, and the
-integrator stays tied to the hold there. XXHOLD
+integrator stays tied to the hold there. The hold bench at ff_hot then read
+0.255 mV/ms of hold, 9.9 uV/ms at the input, from 70 to 100 us, against
+44 uV/ms before. Run on to 300 us, the drift fell to 4.8 uV/ms from 100 to
+200 us and -1.8 uV/ms from 200 to 300 us, so most of it was the Gm4 pair's
+floating source settling after the entry, not leakage. A run at a reltol of
+1e-5 read the same 9.8 uV/ms from 70 to 100 us. The bench now reads the
+drift from 100 to 250 us, about 2.6 uV/ms in that run (``signoff sim
+signoff/apuchop.toml hold --corner ff_hot`` with the deck run on to 300 us,
+core extracted) and 3.1 uV/ms in the clean-clone CI run of cf905a6.
 
 6.13 Gm4 range and noise
 ------------------------
@@ -759,3 +767,36 @@ Channel noise of the pair dominates, and it scales with gm, so a pair that
 still gives 3 uA at 0.2 V at ss_cold cannot reach 2 nV/rtHz at 125 C. The
 fold current moves by 0.01 uA at ss_cold and by at most 0.21 uA at ff_hot
 (read with 3.885 um fingers, which carry 0.13 % more sink current).
+
+6.16 Figures that moved with the first loop
+-------------------------------------------
+
+Three margins of the locked rows shrank when the single-fraction loop landed
+(clean-clone CI of f7bb460 against that of 0830b2a), and the two-gear loop
+gives them back, as read in the run folders of the clean-clone CI run of
+cf905a6.
+
+- Output common mode under mismatch: the first loop's Gm4 pulled its
+  differential current from la and lb and returned its common-mode pull at
+  xa and xb, about 2 uA apart, and the output common mode spread with a sigma
+  of 7.5 mV (worst 0.830 V). Gm4 now drives xa and xb alone and the sinks
+  take its common-mode current from the same P units, within 0.01 uA at tt
+  (6.15). Row ``vocm_chop_mismatch`` reads 0.844 to 0.861 V with a sigma of
+  4.4 mV over the 20 runs at tt.
+- Common-mode phase margin at ff_hot: 50.8 degrees with the first loop,
+  56.1 degrees now (row ``pm_cm``). The sampling capacitors on the outputs
+  are unchanged, so the change follows the new Gm4, which no longer touches
+  la and lb. This was not traced further.
+- Offset at the duty limit: the first loop read -31.9 to 5.5 uV (sample 3 at
+  vicm 0.6 V). Row ``offset_duty`` reads the period from 2.5 to 7.5 us,
+  which ends at the loop's first update, and it now reads -8.9 to 7.1 uV.
+
+6.17 Chain sample stopped at E0
+-------------------------------
+
+In the clean-clone CI run of cf905a6, mismatch sample 2 of the chain bench at
+tt stopped on 'timestep too small' at node vcm at 10.0 us, where the
+sequencer starts the chopper, with the 10 ns step bound and the rounded clk
+and pd sources of 6.6. Samples 1 and 3 ran to the end. The cause was not
+traced, and rows wake_aligned and wake_mismatch are listed in
+signoff/pending for that sample.

@@ -396,8 +396,9 @@ their run, core extracted and the other blocks on their schematics.
        vicm 1.1 V): 10.9, 15.4 and 27.1 uV at ss_cold, tt and ff_hot, and 8.9
        to 33.8 uV on the ten samples at tt. Row ``gain`` at that placing:
        19.955 to 19.963 at the corners and 19.953 to 19.970 on the samples.
-       Row ``rrl_slow``: 1/184, 1/145 and 1/95. All from the clean-clone CI
-       run of commit afea575 (chop and rrl run folders).
+       Row ``rrl_slow``: 1/184, 1/145 and 1/95, missed at ss_cold and listed
+       in signoff/pending. All from the clean-clone CI run of commit cf905a6
+       (chop and rrl run folders).
    * - F2
      - A trailing one-period window that straddles a fast-gear update reads
        up to 10.5 times the update away from final, so most parts read a
@@ -406,7 +407,15 @@ their run, core extracted and the other blocks on their schematics.
      - The output is read over whole periods aligned with the clk edge that
        starts ph1, as the datasheet tells the ADC. Later wakes start in the
        slow gear from the kept hold.
-     - XXF2
+     - Row ``wake_aligned`` (chain, three samples at tt, windows aligned
+       with the rising clk edges): 17.49 us on samples 1 and 3. Row
+       ``wake_mismatch`` on the same runs, trailing windows: 15.20 and
+       21.27 us, listed in signoff/pending. Sample 2 stopped on 'timestep
+       too small' at node vcm at E0, so both rows are listed for it (clean-
+       clone CI run of commit cf905a6).
+       The nominal part reads 15.16 to 15.20 us on trailing windows and
+       17.49 us on aligned ones at every corner (row ``wake``). A later wake
+       with the hold kept: ``make wake-kept`` (``runs/wake_kept.log``).
    * - F3
      - With 0.43 per update at ss_cold a part with 3 mV of raw offset
        settles its ripple 45 us after E0.
@@ -414,11 +423,11 @@ their run, core extracted and the other blocks on their schematics.
      - Fast gear of 0.5 to 0.9 for six updates, counted by a shift register
        of five stages clocked in the CH1 gaps.
      - Rows ``rrl_fast`` (0.546, 0.651 and 0.827 at ss_cold, tt and ff_hot)
-       and ``rrl_fast_updates`` (6 at every corner), scratch runs of
-       ``signoff sim signoff/apuchop.toml rrl`` on the commit before afea575.
-       Row ``ripple_settle`` on the ten samples at tt in the CI run of
-       afea575: 0 to 15 us from E0. Row ``model_settle`` runs the model from
-       3 mV of raw offset at every corner.
+       and ``rrl_fast_updates`` (6 at every corner). Row ``ripple_settle``
+       (three samples): 15 us from E0 at tt. Row ``model_settle`` (the
+       model from 3 mV of raw offset): 25 us at tt and 20 us at ff_hot.
+       Row ``ripple`` after the settling: 1.3 to 13.3 uV on the 20 runs at
+       tt. All from the clean-clone CI run of commit cf905a6.
    * - F4
      - The p+ drains of the transfer and preset pMOS put about 40 pA into
        each hold node at ff_hot, and the held correction drifts 44 uV/ms.
@@ -426,7 +435,11 @@ their run, core extracted and the other blocks on their schematics.
      - Hold and integrator on nMOS diffusion alone at vbpc, Gm3 reaching
        the integrator through nMOS switches that open in power-down, the
        integrator tied to the hold in power-down, Gm4 a pMOS pair.
-     - XXF4
+     - Row ``ripple_hold`` (bench ``hold``, ff_hot, drift from 100 to 250 us
+       into the run): 3.1 uV/ms at the input after a step of 0.8 uV, in the
+       clean-clone CI run of commit cf905a6. Read from 70 to 100 us as the
+       first loop's bench did, the same circuit drifts 9.9 uV/ms while the
+       Gm4 pair's floating source settles (design notes 6.12).
    * - F5
      - Gm4 and its returns add 3.1 nV/rtHz at the input at 200 kHz against
        the loop's 2 nV/rtHz budget.
