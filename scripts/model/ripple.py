@@ -40,15 +40,21 @@ def ripple_uv(time, vout, gain):
     return 1e6 * measure.ripple(time, vout, ZERO_END, bench.PERIOD, WINDOW) / abs(gain)
 
 
-def run():
-    root = os.getcwd()
+def loop_inputs(root, decks):
+    """Run folder, block figures with the loop's gears, and the typical set."""
     directory, header, netlist = bench.environment()
-    blocks = bench.block_figures(root, directory, header, netlist, DECKS)
+    blocks = bench.block_figures(root, directory, header, netlist, decks)
     blocks.update(bench.gear_figures(root, directory, header, netlist))
     try:
         _, typical = params.read_arguments(os.path.join(root, TYPICAL))
     except params.ParamsError as error:
         raise bench.BenchError(str(error))
+    return directory, blocks, typical
+
+
+def run():
+    root = os.getcwd()
+    directory, blocks, typical = loop_inputs(root, DECKS)
     values = sample_values(typical, blocks)
 
     time, vout = bench.model_step(root, directory, values, drop=0.0, end=ZERO_END)

@@ -8,9 +8,8 @@ import sys
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import bench    # noqa: E402
 import measure  # noqa: E402
-import params   # noqa: E402
+import ripple   # noqa: E402
 
-TYPICAL = "model/tt.args"
 DECKS   = [deck for deck in bench.DECKS if deck[0] == "ratio"]
 
 RAW_OFFSET_UV = 3000.0
@@ -82,13 +81,7 @@ def model_settle(root, directory, values, periods=PERIODS):
 
 def run():
     root = os.getcwd()
-    directory, header, netlist = bench.environment()
-    blocks = bench.block_figures(root, directory, header, netlist, DECKS)
-    blocks.update(bench.gear_figures(root, directory, header, netlist))
-    try:
-        _, typical = params.read_arguments(os.path.join(root, TYPICAL))
-    except params.ParamsError as error:
-        raise bench.BenchError(str(error))
+    directory, blocks, typical = ripple.loop_inputs(root, DECKS)
     values = settle_values(typical, blocks)
 
     figures = {"model_settle_us": 1e6 * model_settle(root, directory, values)}
