@@ -14,7 +14,7 @@ all: build
 # ----------------------------------------------------------------------------
 # Build
 # ----------------------------------------------------------------------------
-build: build/seq/apuchop_seq.spice layout
+build: build/seq/apuchop_seq.spice layout build/extracted/apuchop_core_merged.spice
 
 build/seq/apuchop_seq.spice: rtl/apuchop_seq.sv scripts/seq/netlist.sh scripts/seq/spice_netlist.py
 	bash scripts/seq/netlist.sh
@@ -26,6 +26,12 @@ layout-checks: layout
 
 build/layout/apuchop_core.gds: layout/core.py
 	$(PYTHON) layout/core.py
+
+# The core as Magic extracts it, with its parallel fingers merged into one
+# device each: the netlist that the amplifier's benches simulate
+build/extracted/apuchop_core_merged.spice: build/layout/apuchop_core.gds scripts/layout/merge_fingers.py
+	signoff extract signoff/apuchop_core.toml apuchop_core
+	$(PYTHON) scripts/layout/merge_fingers.py build/extracted/apuchop_core.spice $@
 
 # ----------------------------------------------------------------------------
 # Main job: the whole circuit reads 20 mV at the typical corner

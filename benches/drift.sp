@@ -23,9 +23,10 @@ vin in0 0 {vicm}
 optran 0 0 0 2n 10u 5u
 save v(outp) v(outn)
 
-* One sample stopped with a timestep error at the first clock edge at 125 C
-* with the rig's reltol of 5e-4, and ran with 1e-4.
-option reltol=1e-4
+* The rig's reltol of 5e-4. With the core as Magic writes it, one sample
+* stopped at the first clock edge at 125 C with it and ran with 1e-4, which
+* took the deck twice as long; the merged core runs with 5e-4 (design notes
+* 6.19).
 
 * ----------------------------------------------------------------------------
 * Cold

@@ -800,3 +800,66 @@ sequencer starts the chopper, with the 10 ns step bound and the rounded clk
 and pd sources of 6.6. Samples 1 and 3 ran to the end. The cause was not
 traced, and rows wake_aligned and wake_mismatch are listed in
 signoff/pending for that sample.
+
+6.18 Parallel fingers of the extracted core
+-------------------------------------------
+
+Magic writes every gate finger of the drawn core as a device of its own: the
+extracted core holds 312 MOS devices, in 36 groups that share drain, gate,
+source, bulk, width and length, plus shorted dummies. One chop run (57.5 us,
+tt, vicm 1.1 V, nominal part, alone on the machine) took 437 s of CPU time,
+of which 261 s went to evaluating devices (13491 timepoints, 41960
+iterations). ``scripts/layout/merge_fingers.py`` now writes the same netlist
+with each group merged into one device (w summed, ng the finger count, the
+junction areas and perimeters summed on the nets they lie on, shorted
+dummies left out, every capacitor kept), and the core's ``extracted`` key
+hands it to signoff. The same run then took 196 s and read an offset of
+0.306 against 0.304 uV, a gain of 19.9594 in both, a ripple of 0.753 against
+0.738 uV and a step ripple of 15.42 against 15.41 uV. At ss_cold and ff_hot
+the nominal runs read as in the clean-clone CI run of cf905a6 within 0.004 uV
+of offset, 0.06 uV of step ripple and 1 uV of output common mode.
+
+The kit draws each device's threshold mismatch with a sigma over the root of
+its total w times l, so a merged device has the spread of its fingers'
+mean. The draws themselves are new, so a mismatch sample of a given number
+is another part than before (chain sample 1, for example, reads a wake of
+26.98 us on trailing windows, where the unmerged sample read 15.20 us).
+
+6.19 Operating point and step size
+----------------------------------
+
+The chain stop of 6.17 repeats on its own: the deck of sample 2, run alone,
+stops at 10.0129 us on node vcm. The same deck ran past that point with
+reltol 1e-4, with a 2 ns step bound, with the trapezoidal method, or with a
+1 pF capacitor on vcm (to the end of the run with the capacitor). With the
+merged core of 6.18 the three samples ran to the end with the deck
+unchanged. The cause was not traced.
+
+The supply ramp that finds each deck's operating point took about a quarter
+of a chop run with 2 ns steps. With 10 ns ramp steps one chop run at tt read
+the same offset within 0.00001 uV and took 145 s in place of 196 s, and the
+chop deck now ramps with 10 ns steps. Its operating point was run with the
+merged core for each of its CI runs (the six corner runs, the four
+supply-crossing runs and the 30 mismatch runs at tt). In other decks the
+10 ns ramp stopped on 'timestep too small' at node vcm at the initial
+timepoint: in a drift sample at -40 C, and, while a 0.2 pF cmim capacitor on
+vcm was tried as local decoupling in the analog top, in the chain, rewake
+and drift decks, the loop's block deck at ff_hot and chop sample 2. That
+chop sample finds its operating point with 10 ns steps without the
+capacitor and with 2 ns steps with it. The kit's cap_cmim puts 55 mOhm in
+series with the capacitor. The capacitor was taken out again, and every deck
+but chop keeps 2 ns ramp steps.
+
+The drift deck had run with reltol 1e-4 since an early stop at 125 C, which
+took each run about 40 % longer. With the merged core and the rig's reltol
+of 5e-4 sample 1 read 0.009344 against 0.009346 uV/C, in 268 s against 375 s
+of CPU time, and the deck now takes 5e-4.
+
+6.20 Model settling from the model bench
+----------------------------------------
+
+Row model_settle had a command bench of its own, which ran the ratio deck
+and the loop's block deck again at each corner, about 8 minutes of CPU time
+for each corner, to take the same figures that the model bench takes at that
+corner. The model bench now prints model_settle_us from those figures, and
+the row reads it there.

@@ -398,6 +398,10 @@ def run():
                "step_model_v": settled_model, "step_spice_v": settled_spice}
     figures.update(model)
     figures.update({"param_" + name: values[name] for name in PARAMETERS})
+    # The ripple settling of a three-sigma part from the same corner's ratio
+    # and gears (imported here, as settle.py imports this module)
+    import settle
+    figures.update(settle.settle_figures(root, directory, blocks))
     return figures
 
 

@@ -45,11 +45,16 @@ def loop_inputs(root, decks):
     directory, header, netlist = bench.environment()
     blocks = bench.block_figures(root, directory, header, netlist, decks)
     blocks.update(bench.gear_figures(root, directory, header, netlist))
+    return directory, blocks, typical_set(root)
+
+
+def typical_set(root):
+    """The model's typical parameter set."""
     try:
         _, typical = params.read_arguments(os.path.join(root, TYPICAL))
     except params.ParamsError as error:
         raise bench.BenchError(str(error))
-    return directory, blocks, typical
+    return typical
 
 
 def run():

@@ -79,13 +79,18 @@ def model_settle(root, directory, values, periods=PERIODS):
     return settle_time(ripples)
 
 
+def settle_figures(root, directory, blocks):
+    """The settling figure from the corner's block figures and gears, which
+    the model bench has already taken."""
+    values = settle_values(ripple.typical_set(root), blocks)
+    return {"model_settle_us": 1e6 * model_settle(root, directory, values)}
+
+
 def run():
     root = os.getcwd()
-    directory, blocks, typical = ripple.loop_inputs(root, DECKS)
-    values = settle_values(typical, blocks)
-
-    figures = {"model_settle_us": 1e6 * model_settle(root, directory, values)}
-    figures.update({name: values[name] for name in bench.GEARS})
+    directory, blocks, _ = ripple.loop_inputs(root, DECKS)
+    figures = settle_figures(root, directory, blocks)
+    figures.update(bench.gears(blocks))
     return figures
 
 

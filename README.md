@@ -63,7 +63,10 @@ Each block is one hand-written subcircuit under `spice/`. The sequencer is
 `scripts/seq/netlist.sh`, and simulated at transistor level in every bench
 that uses the top. The core (CH1 and stage 1, `apuchop_core`) is drawn by
 `layout/core.py` from the kit's nmosHV and pmosHV cells, and every bench
-simulates it as extracted from that layout.
+simulates it as extracted from that layout: the netlist that Magic writes
+under `signoff extract`, with the parallel fingers of each device merged
+into one device by `scripts/layout/merge_fingers.py` (`make build`), which
+the core's `extracted` key in `signoff/apuchop.toml` names.
 
 ## 2. Pins
 
@@ -188,7 +191,9 @@ stays within 0.5 % of its final value from 15.2 us after pd falls.
 
 Every deck takes its operating point from a short transient with the supplies
 ramped from zero (`optran`), because the latches of the level shifters and the
-clock generator defeat gmin and source stepping. signoff notes this on each
+clock generator defeat gmin and source stepping. The ramp takes 10 ns steps
+in the chop, chain, rewake, drift and loop-block decks and 2 ns steps in the
+others (design notes 6.19). signoff notes this on each
 such bench. The clkgen bench loads the phases with copies of the chopper gate
 devices at their sizes and bias, while the chop, chain, rewake and sleep
 benches drive the real choppers.
@@ -225,11 +230,11 @@ prints them at that corner. The row model_ripple reads the command bench
 `model_ripple` (`scripts/model/ripple.py`), which takes a mismatch sample's
 raw offset from a static-chopper deck and the gears from the loop's block
 bench, and prints the model's ripple at the end of the chop bench's zero
-segment. The row model_settle reads the command bench `model_settle`
-(`scripts/model/settle.py`), which runs the model from a first power-up with
-3 mV of raw offset and the corner's gears, pd released as in the chain
-bench, and prints the time from E0 until the ripple of every later whole
-period stays within 50 uV. The row model_gain reads a shorter
+segment. The row model_settle reads the model bench, which also runs the
+model from a first power-up with 3 mV of raw offset and the corner's gears,
+pd released as in the chain bench (`scripts/model/settle.py`), and prints
+the time from E0 until the ripple of every later whole period stays within
+50 uV. The row model_gain reads a shorter
 command bench of its own, `model_gain` (`scripts/model/gain.py`), which runs
 only the resistor network's operating point and the loop's AC run at each
 corner, then the model with its other parameters from `model/tt.args`. The
