@@ -838,17 +838,22 @@ unchanged. The cause was not traced.
 The supply ramp that finds each deck's operating point took about a quarter
 of a chop run with 2 ns steps. With 10 ns ramp steps one chop run at tt read
 the same offset within 0.00001 uV and took 145 s in place of 196 s, and the
-chop deck now ramps with 10 ns steps. Its operating point was run with the
-merged core for each of its CI runs (the six corner runs, the four
-supply-crossing runs and the 30 mismatch runs at tt). In other decks the
-10 ns ramp stopped on 'timestep too small' at node vcm at the initial
-timepoint: in a drift sample at -40 C, and, while a 0.2 pF cmim capacitor on
-vcm was tried as local decoupling in the analog top, in the chain, rewake
-and drift decks, the loop's block deck at ff_hot and chop sample 2. That
-chop sample finds its operating point with 10 ns steps without the
-capacitor and with 2 ns steps with it. The kit's cap_cmim puts 55 mOhm in
-series with the capacitor. The capacitor was taken out again, and every deck
-but chop keeps 2 ns ramp steps.
+six corner runs and the supply-crossing runs found their operating points.
+Of the 30 mismatch runs at tt, sample 2 at vicm 1.1 V stopped in its
+operating point on 'timestep too small' at node vcm at the initial
+timepoint. In the other decks the 10 ns ramp stopped in the same way in a
+drift sample at -40 C, and, while a 0.2 pF cmim capacitor on vcm was tried
+as local decoupling in the analog top, in the chain, rewake and drift decks,
+the loop's block deck at ff_hot and chop sample 2 at vicm 0.6 V. That chop
+sample finds its operating point with 10 ns steps without the capacitor and
+with 2 ns steps with it. The kit's cap_cmim puts 55 mOhm in series with the
+capacitor. The capacitor was taken out again, and every deck keeps its 2 ns
+ramp steps. A shorter ramp with 2 ns steps (5 us in all, supplies up in 3
+us) took 171 s in place of 196 s in the chop run and read the same figures
+within 0.005 uV, but moved the drift deck's cold offset, read in the first
+period of chopping, from 19.33 to 15.95 uV on sample 1 (drift 0.0093 to
+0.0229 uV/C), so the period read first still carries the state that the
+ramp leaves; the ramps were kept.
 
 The drift deck had run with reltol 1e-4 since an early stop at 125 C, which
 took each run about 40 % longer. With the merged core and the rig's reltol

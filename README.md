@@ -191,9 +191,7 @@ stays within 0.5 % of its final value from 15.2 us after pd falls.
 
 Every deck takes its operating point from a short transient with the supplies
 ramped from zero (`optran`), because the latches of the level shifters and the
-clock generator defeat gmin and source stepping. The ramp takes 10 ns steps
-in the chop, chain, rewake, drift and loop-block decks and 2 ns steps in the
-others (design notes 6.19). signoff notes this on each
+clock generator defeat gmin and source stepping. signoff notes this on each
 such bench. The clkgen bench loads the phases with copies of the chopper gate
 devices at their sizes and bias, while the chop, chain, rewake and sleep
 benches drive the real choppers.
