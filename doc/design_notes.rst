@@ -819,11 +819,19 @@ hands it to signoff. The same run then took 196 s and read an offset of
 the nominal runs read as in the clean-clone CI run of cf905a6 within 0.004 uV
 of offset, 0.06 uV of step ripple and 1 uV of output common mode.
 
-The kit draws each device's threshold mismatch with a sigma over the root of
-its total w times l, so a merged device has the spread of its fingers'
-mean. The draws themselves are new, so a mismatch sample of a given number
-is another part than before (chain sample 1, for example, reads a wake of
-26.98 us on trailing windows, where the unmerged sample read 15.20 us).
+The kit draws each device's threshold and mobility mismatch with a sigma
+over the root of its total w times l, so a merged device has the spread of
+its fingers' mean. It also draws an absolute error of 3 nm in width and in
+length for each device. A merged device takes one length error on all its
+fingers, where the fingers' own errors would average, so its length part is
+larger by the root of the finger count: for the 16 fingers of 2 um of the
+input pair, 0.15 % of current against 0.04 %, beside a threshold sigma of
+0.32 mV (about 0.6 % of current at a gm/Id near 20 /V, by calculation). The width part shrinks in the same ratio. The draws
+themselves are new, so a mismatch sample of a given number is another part
+than before: chain sample 1, for example, reads a wake of 26.98 us on
+trailing windows, where the unmerged sample read 15.20 us, and the output
+common-mode sigma of the ten chop samples reads 6.7 mV against 4.4 mV
+(clean-clone CI runs of 6dc8cdc and cf905a6).
 
 6.19 Operating point and step size
 ----------------------------------
