@@ -236,7 +236,7 @@ The rows of the specification, with their limits, are listed below.
      - Reading error for a 20 mV drop, whole circuit, typical corner (gain 1% plus 50 uV of offset)
      - at least -1.25, at most 1.25
      - %
-     - -0.2006
+     - -0.1958
      - n/a
      - n/a
      - met on the schematic
@@ -244,17 +244,17 @@ The rows of the specification, with their limits, are listed below.
      - Reading error for a 20 mV drop, whole circuit (gain 1% plus 50 uV of offset)
      - at least -1.25, at most 1.25
      - %
-     - -0.2006
-     - -0.184
-     - -0.2212
+     - -0.1958
+     - -0.1866
+     - -0.2262
      - met on the schematic
    * - ``vocm``
      - Output common mode held at 0.85 V
      - at least 0.82, at most 0.88
      - V
-     - 0.8492
+     - 0.849
      - 0.852
-     - 0.8465
+     - 0.8461
      - met on the schematic
    * - ``wake``
      - pd release to output within 0.5% of final, bias from zero
@@ -268,7 +268,7 @@ The rows of the specification, with their limits, are listed below.
      - Active current, both supplies
      - at most 0.7
      - mA
-     - 0.6188
+     - 0.627
      - n/a
      - n/a
      - met on the schematic
@@ -276,9 +276,9 @@ The rows of the specification, with their limits, are listed below.
      - Input offset while chopping
      - at least -50, at most 50
      - uV
-     - -0.01604 to -0.01002
-     - 0.001129 to 0.009417
-     - -0.05583 to -0.0492
+     - 0.2959 to 0.306
+     - 0.2702 to 0.2817
+     - 0.3162 to 0.3258
      - met on the schematic
    * - ``gain``
      - Differential gain
@@ -292,17 +292,17 @@ The rows of the specification, with their limits, are listed below.
      - Differential loop phase margin
      - at least 55
      - deg
-     - 75.56 to 75.81
-     - 76.46 to 76.75
-     - 74.13 to 74.37
+     - 75.39 to 75.63
+     - 76.28 to 76.58
+     - 73.95 to 74.19
      - met on the schematic
    * - ``pm_cm``
      - Common-mode loop phase margin
      - at least 45
      - deg
-     - 57.71 to 57.91
-     - 61.4 to 61.64
-     - 52.25 to 52.37
+     - 59.91 to 60.1
+     - 62.56 to 62.8
+     - 56.15 to 56.28
      - met on the schematic
    * - ``startup``
      - Bias start-up from zero to within 2% of final
@@ -316,7 +316,7 @@ The rows of the specification, with their limits, are listed below.
      - Input noise at 200 kHz, .noise estimate of the unchopped amplifier
      - at most 40
      - nV/rtHz
-     - 24.68 to 29.34
+     - 25.01 to 29.72
      - n/a
      - n/a
      - met on the schematic
@@ -326,7 +326,7 @@ The rows of the specification, with their limits, are listed below.
      - uA
      - n/a
      - n/a
-     - 0.4792
+     - 0.4954
      - met on the schematic
 
 .. end datasheet-characteristics
@@ -421,25 +421,25 @@ crossings). They are listed below.
      - vcm pin current while the output is held, after the load settles
      - at most 10
      - uA
-     - 3.085
-     - 2.755
-     - 3.774
+     - 2.972
+     - 2.252
+     - 3.644
      - met on the schematic
    * - ``rewake``
      - Wake after a pd pulse of 20 ns or 1 us at E0 + 1 us
      - at most 20
      - us
      - 10.7 to 11.68
-     - 10.66 to 11.64
+     - 10.66 to 11.63
      - 10.66 to 11.64
      - met on the schematic
    * - ``vocm_chop``
      - Output common mode while chopping
      - at least 0.82, at most 0.88
      - V
-     - 0.8477 to 0.8492
-     - 0.8504 to 0.852
-     - 0.8446 to 0.8465
+     - 0.8475 to 0.849
+     - 0.8504 to 0.8521
+     - 0.8442 to 0.8461
      - met on the schematic
    * - ``ivcm_sleep``
      - vcm pin current in power-down
@@ -447,7 +447,7 @@ crossings). They are listed below.
      - uA
      - n/a
      - n/a
-     - -0.0004968
+     - -0.0004965
      - met on the schematic
    * - ``iin_sleep``
      - inp pin current in power-down (the reset path to vcm is open)
@@ -455,15 +455,15 @@ crossings). They are listed below.
      - uA
      - n/a
      - n/a
-     - -0.0009719
+     - -0.0009605
      - met on the schematic
    * - ``loop_gain_dc``
      - Differential loop gain at 0.01 Hz, below the dominant pole; a first-stage cascode in triode brings it near 73 dB
      - at least 80
      - dB
-     - 109.1 to 109.7
-     - 114.3 to 115.1
-     - 90.94 to 90.96
+     - 109 to 109.6
+     - 114.5 to 115.3
+     - 90.91 to 90.94
      - met on the schematic
    * - ``polarity_straight``
      - Output for +20 mV with both choppers held straight
@@ -487,14 +487,14 @@ crossings). They are listed below.
      - V
      - n/a
      - n/a
-     - 0.8454 to 0.8532
+     - 0.8449 to 0.8526
      - met on the schematic
    * - ``vocm_cross_ss``
      - Output common mode while chopping, worst segment, ss, -40 C, 3.6 V
      - at least 0.82, at most 0.88
      - V
      - n/a
-     - 0.8493 to 0.8503
+     - 0.8494 to 0.8503
      - n/a
      - met on the schematic
    * - ``seq_sleep``
@@ -520,6 +520,46 @@ crossings). They are listed below.
      - 0
      - 0
      - 0
+     - met on the schematic
+   * - ``step_ripple``
+     - Ripple as row ripple reads it over the period after each 20 mV step at a ph1 start, larger of the two, at the input
+     - at most 50
+     - uV
+     - 15.42
+     - 10.94
+     - 27.16
+     - met on the schematic
+   * - ``ripple_hold``
+     - Drift of the held correction in power-down, at the input, over 150 us of sleep from 65 us after the entry, with the hold set about 90 mV apart
+     - at least -5, at most 5
+     - uV/ms
+     - n/a
+     - n/a
+     - 2.986
+     - met on the schematic
+   * - ``rrl_fast``
+     - Share of a square wave at the sampling inputs that the second hold update after a power-up removes (fast gear), positive when it removes the offset
+     - at least 0.5, at most 0.9
+     -
+     - 0.6508
+     - 0.5458
+     - 0.8265
+     - met on the schematic
+   * - ``rrl_slow``
+     - Share that one hold update removes in the slow gear, three updates after the gear change (1/160 to 1/90), read on a square wave of five times the fast one
+     - at least 0.00625, at most 0.0111
+     -
+     - 0.006915
+     - 0.005435
+     - 0.01054
+     - missed on the schematic
+   * - ``rrl_fast_updates``
+     - Hold updates made in the fast gear after a power-up
+     - at least 4, at most 6
+     -
+     - 6
+     - 6
+     - 6
      - met on the schematic
 
 .. end datasheet-design
@@ -614,7 +654,7 @@ resistors mismatched as well. Every sample must hold.
      - Input offset while chopping, mismatch with resistors
      - at least -50, at most 50
      - uV
-     - -9.703 to 12.41
+     - -5.854 to 11.29
      - n/a
      - n/a
      - met on the schematic
@@ -630,7 +670,7 @@ resistors mismatched as well. Every sample must hold.
      - Offset drift, -40 C to 125 C, mismatch with resistors
      - at least -0.2, at most 0.2
      - uV/C
-     - -0.02017 to 0.01114
+     - -0.03971 to 0.07517
      - n/a
      - n/a
      - met on the schematic (stretch)
@@ -638,7 +678,7 @@ resistors mismatched as well. Every sample must hold.
      - Output common mode while chopping, under mismatch
      - at least 0.82, at most 0.88
      - V
-     - 0.8382 to 0.8548
+     - 0.8366 to 0.8595
      - n/a
      - n/a
      - met on the schematic
@@ -646,7 +686,39 @@ resistors mismatched as well. Every sample must hold.
      - Input offset while chopping, mismatch, clk at the duty limit of 49.85 %
      - at least -50, at most 50
      - uV
-     - -10.12 to 15.93
+     - -11.77 to 18.25
+     - n/a
+     - n/a
+     - met on the schematic
+   * - ``ripple``
+     - Largest distance of the output from its one-period average over the last 1.5 us of each half period, at the input, ripple-reduction loop settled at zero input
+     - at most 50
+     - uV
+     - 4.497 to 9.911
+     - n/a
+     - n/a
+     - met on the schematic
+   * - ``wake_mismatch``
+     - pd release to the output within 0.5 % of final, bias and ripple-reduction integrator from zero, on mismatch samples, so the loop converges during the wake
+     - at most 20
+     - us
+     - 15.21 to 26.98
+     - n/a
+     - n/a
+     - missed on the schematic
+   * - ``wake_aligned``
+     - pd release to the output within 0.5 % of final, one-period averages aligned with the rising clk edges, bias and ripple-reduction integrator from zero, on mismatch samples
+     - at most 20
+     - us
+     - 17.49 to 17.4901
+     - n/a
+     - n/a
+     - met on the schematic
+   * - ``ripple_settle``
+     - E0 to the ripple within 50 uV for good, integrator from zero, zero input; the chop bench's loop starts one period after its clock, the macro's two periods after E0, and the figure counts from the macro's first update
+     - at most 40
+     - us
+     - 10 to 15
      - n/a
      - n/a
      - met on the schematic
@@ -752,16 +824,103 @@ drains xa and xb, turns the held value into a correction current. The
 correction therefore changes only at ph1 starts and is constant over every
 chopper period that starts at ph1.
 
-The loop's rows are listed below by ``make plots`` from a sign-off run
-folder (extracted core, other blocks on schematic). The table has not been
-generated for this revision, because the clean-clone CI run of commit
-cf905a6 had not ended when it was committed. The figures of that run's
-folders stand in the design review, section 5. A cell gives the range over
+The loop's rows are listed below by ``make plots`` from the sign-off run
+folder of the clean-clone CI run of commit 17dab17 (extracted core, other
+blocks on schematic). A cell gives the range over
 the runs at that corner: both common modes and ten samples for ``ripple``,
 three samples for ``ripple_settle``, ``wake_aligned`` and ``wake_mismatch``.
 The last line is the hold's common mode that the loop's block bench prints.
 
 .. begin datasheet-loop (generated by scripts/datasheet.py)
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 20 8 14 14 14 12
+
+   * - Row
+     - Limit
+     - Unit
+     - tt
+     - ss_cold
+     - ff_hot
+     - Status
+   * - ``rrl_fast``
+     - at least 0.5, at most 0.9
+     -
+     - 0.6508
+     - 0.5458
+     - 0.8265
+     - met on the schematic
+   * - ``rrl_slow``
+     - at least 0.00625, at most 0.0111
+     -
+     - 0.006915
+     - 0.005435
+     - 0.01054
+     - missed on the schematic
+   * - ``rrl_fast_updates``
+     - at least 4, at most 6
+     -
+     - 6
+     - 6
+     - 6
+     - met on the schematic
+   * - ``ripple_settle``
+     - at most 40
+     - us
+     - 10 to 15
+     - n/a
+     - n/a
+     - met on the schematic
+   * - ``step_ripple``
+     - at most 50
+     - uV
+     - 15.42
+     - 10.94
+     - 27.16
+     - met on the schematic
+   * - ``ripple_hold``
+     - at least -5, at most 5
+     - uV/ms
+     - n/a
+     - n/a
+     - 2.986
+     - met on the schematic
+   * - ``ripple``
+     - at most 50
+     - uV
+     - 4.497 to 9.911
+     - n/a
+     - n/a
+     - met on the schematic
+   * - ``wake``
+     - at most 20
+     - us
+     - 15.2
+     - 15.16
+     - 15.16
+     - met on the schematic
+   * - ``wake_aligned``
+     - at most 20
+     - us
+     - 17.49 to 17.4901
+     - n/a
+     - n/a
+     - met on the schematic
+   * - ``wake_mismatch``
+     - at most 20
+     - us
+     - 15.21 to 26.98
+     - n/a
+     - n/a
+     - missed on the schematic
+   * - ``rrl.hold_cm_v``
+     -
+     - V
+     - 1.660
+     - 1.436
+     - 1.730
+     - printed
 
 .. end datasheet-loop
 
@@ -823,14 +982,16 @@ fast gear has ended before the first step.
 Row ``step_ripple`` reads the ripple over the period after each step on the
 nominal part at every corner, and the gain row is read at the same placing.
 ``make step-placing`` runs the steps 1.5 us and 3.5 us after a ph1 start at
-tt. It has not been run for this revision, and its figures will be in
-``runs/step_placing.log``.
+tt on the nominal part (``runs/step_placing.log``, core extracted with
+merged fingers): a gain of 19.960 to 19.961 against 19.96 at the ph1 start,
+a step ripple of 3.5 to 12.6 uV against 15.4 uV, and the same offset within
+0.01 uV, so the ph1 start is the worst of the three placings.
 
 .. figure:: step.png
 
    Differential output of the chop bench's nominal run at tt and vicm 1.1 V
    around the +20 mV step at 37.5 us and the -20 mV step at 47.5 us, from
-   the run folder of the clean-clone CI run of commit cf905a6 (extracted
+   the run folder of the clean-clone CI run of commit 17dab17 (extracted
    core, other blocks on schematic). Top, the output and its averages over the periods that start
    at ph1. Bottom, each period's distance from its average referred to the
    input, with the 50 uV limit and the ripple of each period above it. The
@@ -849,14 +1010,18 @@ counts from the macro's first update. Row ``model_settle`` runs the model
 from 3 mV of raw offset, about three sigma, with the corner's fractions from
 the loop's block bench, and row ``model_ripple`` runs it over the chop
 bench's zero segment with the raw offset of three samples. Both are listed
-in section 8. ``make model-ripple`` runs ``model_ripple`` at every corner.
-Its log (``runs/model_ripple.log``) was made with the single-fraction loop
-that preceded the gears, and it has not been run again.
+in section 8. ``make model-ripple`` runs ``model_ripple`` at every corner
+(``runs/model_ripple.log``, core extracted with merged fingers): 0.55 to
+1.57 uV at tt, 0.002 to 0.014 uV at ff_hot, and 3.59 and 8.33 uV on samples
+2 and 3 at ss_cold. Sample 1 at ss_cold gave no value: its loop deck stopped
+on 'timestep too small' at node vcm at 17.5 us, a miss kept as it came.
 
 Row ``ripple`` reads the ripple of the settled loop at tt, on ten samples at
 both common modes. ``make ripple-corners`` runs the same ten samples at
-ss_cold and ff_hot. It has not been run for this revision, and its figures
-will be in ``runs/ripple_corners.log``.
+ss_cold (3.0 V) and ff_hot (3.6 V) (``runs/ripple_corners.log``, core
+extracted with merged fingers): a ripple of 1.1 to 10.3 uV at ss_cold and
+5.5 to 13.9 uV at ff_hot, and a ripple settling of 10 to 25 us and 0 to 25 us
+from E0 on the ten samples at vicm 1.1 V.
 
 5.3.4 Wake
 ~~~~~~~~~~
@@ -874,8 +1039,10 @@ parts, and it is listed with its figure.
 A later wake starts from the correction held through power-down, in the
 slow gear, so its updates are small. ``make wake-kept`` runs a first wake,
 10 us of power-down and a second wake on three samples at tt, and reads the
-second on trailing and on aligned windows. It has not been run for this
-revision, and its figures will be in ``runs/wake_kept.log``.
+second on trailing and on aligned windows (``runs/wake_kept.log``, core
+extracted with merged fingers): 15.18 to 15.20 us on trailing windows and
+17.49 us on aligned ones, where the first wake of the same samples reads
+15.21 to 26.98 us on trailing windows (row ``wake_mismatch``).
 
 5.3.5 Hold in power-down
 ~~~~~~~~~~~~~~~~~~~~~~~~
@@ -996,9 +1163,9 @@ corner are listed below.
      - Model against transistors, settled output for a 20 mV step
      - at least -0.5, at most 0.5
      - %
-     - 0.0003125
-     - -0.0001682
-     - 0.0004599
+     - -0.0002123
+     - -0.0005536
+     - -0.0002424
      - met on the schematic
    * - ``model_gain``
      - Model figure: closed-loop gain from the corner's ratio, loop gain and source resistance
@@ -1012,17 +1179,17 @@ corner are listed below.
      - Model figure: input offset from the corner's chopping run at zero input
      - at least -50, at most 50
      - uV
-     - -0.01002
-     - 0.01024
-     - -0.04897
+     - 0.2053
+     - 0.1885
+     - 0.2119
      - met on the schematic
    * - ``model_ipd``
      - Model figure: summed supply current with pd high
      - at most 2
      - uA
-     - 0.02171
-     - 0.01499
-     - 0.4792
+     - 0.02192
+     - 0.01698
+     - 0.4967
      - met on the schematic
    * - ``model_wake``
      - Model figure: pd release to the output within 0.5 % of final, trailing one-period average
@@ -1036,9 +1203,25 @@ corner are listed below.
      - Model figure: closed-loop -3 dB frequency of the pole pair from the loop's crossover and phase margin
      - at least 0.113
      - MHz
-     - 1.177
+     - 1.178
      - 1.004
-     - 1.438
+     - 1.439
+     - met on the schematic
+   * - ``model_ripple``
+     - Model figure: ripple at the input after seven periods of chopping at zero input, as row ripple reads it, from the sample's raw offset and the loop's fast and slow fractions
+     - at most 50
+     - uV
+     - 0.5547 to 1.57
+     - n/a
+     - n/a
+     - met on the schematic
+   * - ``model_settle``
+     - Model figure: E0 to the ripple within 50 uV for good, as row ripple reads it over each whole period from E0, integrator from zero, 3 mV of raw offset, the corner's fast and slow fractions
+     - at most 40
+     - us
+     - 25
+     - 35
+     - 20
      - met on the schematic
 
 .. list-table::
@@ -1052,9 +1235,9 @@ corner are listed below.
      - ff_hot
    * - ``model.agreement_pct``
      - %
-     - 0.0003125
-     - -0.0001682
-     - 0.0004599
+     - -0.0002123
+     - -0.0005536
+     - -0.0002424
    * - ``model.step_model_v``
      - V
      - 0.3992
@@ -1072,24 +1255,24 @@ corner are listed below.
      - 19.96
    * - ``model.offset_uv``
      - uV
-     - -0.01002
-     - 0.01024
-     - -0.04897
+     - 0.2053
+     - 0.1885
+     - 0.2119
    * - ``model.bandwidth_mhz``
      - MHz
-     - 1.177
+     - 1.178
      - 1.004
-     - 1.438
+     - 1.439
    * - ``model.ipd_ua``
      - uA
-     - 0.02171
-     - 0.01499
-     - 0.4792
+     - 0.02192
+     - 0.01698
+     - 0.4967
    * - ``model.iactive_ua``
      - uA
-     - 619
-     - 459.3
-     - 946.8
+     - 627.3
+     - 465.4
+     - 959.3
    * - ``model.wake_us``
      - us
      - 15.24
@@ -1112,39 +1295,39 @@ corner are listed below.
      - 20
    * - ``model.param_loop_gain_db``
      - dB
-     - 109.7
-     - 115.1
-     - 90.96
+     - 109.6
+     - 114.9
+     - 90.94
    * - ``model.param_fc_mhz``
      - MHz
-     - 0.8746
-     - 0.7597
+     - 0.8745
+     - 0.7596
      - 1.039
    * - ``model.param_pm_deg``
      - deg
-     - 75.56
-     - 76.46
-     - 74.13
+     - 75.55
+     - 76.45
+     - 74.11
    * - ``model.param_offset_uv``
      - uV
-     - -0.01002
-     - 0.01024
-     - -0.04897
+     - 0.2053
+     - 0.1885
+     - 0.2119
    * - ``model.param_iactive_ua``
      - uA
-     - 619
-     - 459.3
-     - 946.8
+     - 627.3
+     - 465.4
+     - 959.3
    * - ``model.param_ireset_ua``
      - uA
-     - 416.4
-     - 307.8
-     - 639.6
+     - 423.2
+     - 312.8
+     - 650
    * - ``model.param_ipd_ua``
      - uA
-     - 0.02171
-     - 0.01499
-     - 0.4792
+     - 0.02192
+     - 0.01698
+     - 0.4967
    * - ``model.param_tstart_us``
      - us
      - 0.5385
@@ -1160,6 +1343,31 @@ corner are listed below.
      - 3.249
      - 2.961
      - 3.516
+   * - ``model.param_raw_offset_uv``
+     - uV
+     - 2.125e-07
+     - -1.009e-05
+     - -2.665e-07
+   * - ``model.param_rrl_fast``
+     -
+     - 0.6508
+     - 0.5458
+     - 0.8265
+   * - ``model.param_rrl_slow``
+     -
+     - 0.006915
+     - 0.005435
+     - 0.01054
+   * - ``model.param_fast_updates``
+     -
+     - 6
+     - 6
+     - 6
+   * - ``model.model_settle_us``
+     - us
+     - 25
+     - 35
+     - 20
 
 .. end datasheet-model
 
@@ -1190,9 +1398,27 @@ where a bench exists, and no release is cut while one stands.
    * - Item
      - Reason
    * - ``vocm_sigma_goal``
-     - output common-mode sigma 4.9 mV (10 samples at tt, both common modes, worst segment, extracted core; 4.2 mV over 30 samples on the core schematic) against the 4 mV goal of the first-cut review; three attempts recorded in doc/design_notes.rst 1.9, best figure 4.9 mV (landed design)
+     - output common-mode sigma 6.7 mV at both common modes (10 samples at tt, worst segment, core extracted with merged fingers, clean-clone CI of 17dab17), against the 4 mV goal of the first-cut review; the merged netlist draws new mismatch samples, and the same rows read 4.4 mV on the draws of the unmerged netlist (clean-clone CI of cf905a6), 4.9 mV before the ripple-reduction loop and 7.5 mV with its first version; three attempts recorded in doc/design_notes.rst 1.9, best figure 4.4 mV; a 10-sample sigma is itself uncertain by about a quarter, and the 30-sample run outside CI was not repeated for this design
    * - ``mismatch_corners_timestep``
      - make mismatch-corners (outside CI, core schematic, 12.5 us chop segments): sample 3 at ss_cold, 3.0 V, vicm 0.6 V stopped on 'timestep too small' at the clock generator's c2 node, 12.8 ns after a clk edge; the same sample completed with the 7.5 us segments (-8.79 uV), cause of the stop not traced
+   * - ``apuchop:spec:wake_mismatch``
+     - first wake of three mismatch samples at tt on trailing one-period windows against 20 us (bench chain, core extracted with merged fingers, clean-clone CI of 17dab17): 26.98, 21.39 and 15.21 us on samples 1 to 3; a trailing window that straddles one of the first, fast-gear updates reads up to 10.5 times the update away from final (design review sections 4 and 5, L2 and F2); attempts: single-fraction loop 21.0 to 25.5 us (clean-clone CI of f7bb460), first two-gear build (scratch runs, not completed), this design (15.20 and 21.27 us on the unmerged netlist's draws, clean-clone CI of cf905a6); out of reach on a first wake by the analysis of the plan, section 10; the same runs read 17.49 us on all three samples on windows aligned with ph1 (row wake_aligned, met)
+   * - ``apuchop:spec:rrl_slow``
+     - slow-gear fraction 1/184 (0.00544) at ss_cold against at least 1/160 (block bench rrl, core extracted with merged fingers, clean-clone CI of 17dab17, as in that of cf905a6); met at tt (1/145) and ff_hot (1/95); the fast-to-slow ratio reads 100 at ss_cold and 78 at ff_hot for a unit count of 69, on top of the fast gear's spread of 1.51, so the slow fraction spreads by 1.94 against the 1.78 the row allows; attempts recorded in doc/design_notes.rst 6.10 (pair sizes, bias currents, wells), best ss_cold figure with ff_hot met 1/184
+   * - ``gm4_noise``
+     - Gm4 adds 2.32 nV/rtHz at the input at 200 kHz at 27 C and 2.70 at 125 C against the loop's 2 nV/rtHz budget (.noise on the schematic); three variants recorded in doc/design_notes.rst 6.13 and 6.15 (nMOS returns 2.52, returns through rppd 2.39, common-mode current taken by the sinks 2.32); row noise holds at 25.0 and 29.7 nV/rtHz (clean-clone CI of 17dab17)
+   * - ``ci_time``
+     - a clean-clone .ci/run of 17dab17, alone on 8 cores with an empty HOME, took 55 minutes and 355 CPU-minutes (user time) in all (spec group of signoff/apuchop.toml 45 minutes, its planted faults 6.5, signoff/apuchop_core.toml 2), against the 30-minute aim, 40-minute bound and 300 CPU-minute budget; the chop bench's 40 runs take 143 of the 325 CPU-minutes of the spec group, the drift bench 45; attempts: shorter decks (doc/design_notes.rst 3.9), the extracted core with merged fingers, the model settling taken from the model bench and the drift deck at the rig's reltol (6.18 to 6.20, from 634 CPU-minutes and about 100 minutes in the run of cf905a6), and 10 ns or shorter supply ramps for the operating points, tried and dropped (6.19)
+   * - ``ripple_settle_corners``
+     - signoff runs a row's mismatch samples at the typical corner only, so row ripple_settle reads its three samples at tt (10 to 15 us in the clean-clone CI run of 17dab17); the ten samples at ss_cold and ff_hot run in make ripple-corners, outside CI (runs/ripple_corners.log: 10 to 25 us at ss_cold, 0 to 25 us at ff_hot, all within 40 us); row model_settle covers every corner in CI with 3 mV of raw offset (35 us at ss_cold)
+   * - ``clock_loss_monitor``
+     - apuchop_clkmon (clock-loss monitor on dvdd), the sequencer's clk_ok input, row clock_loss and its planted fault are not built yet (plan section 12)
+   * - ``edge_glitch``
+     - the printed edge_glitch figure of the chop bench (common-mode step at each chopper edge) is not built yet (plan section 13)
+   * - ``kick_settle``
+     - the bench and row kick_settle (settling after 1 pF of the ADC's sampling capacitor is switched onto each output) are not built yet (plan section 13)
+   * - ``gain_range_100``
+     - gsel, apuchop_rnet100, the second input chopper, the rows gain100, offset100, pm100_dm, pm100_cm, noise100, wake100, ripple100, gsel_hold and their planted fault are not built yet (plan sections 11 and 13)
 
 .. end datasheet-pending
 

@@ -798,8 +798,8 @@ In the clean-clone CI run of cf905a6, mismatch sample 2 of the chain bench at
 tt stopped on 'timestep too small' at node vcm at 10.0 us, where the
 sequencer starts the chopper, with the 10 ns step bound and the rounded clk
 and pd sources of 6.6. Samples 1 and 3 ran to the end. The cause was not
-traced, and rows wake_aligned and wake_mismatch are listed in
-signoff/pending for that sample.
+traced, and rows wake_aligned and wake_mismatch were listed in
+signoff/pending for that sample. Section 6.19 follows it up.
 
 6.18 Parallel fingers of the extracted core
 -------------------------------------------
@@ -831,7 +831,11 @@ themselves are new, so a mismatch sample of a given number is another part
 than before: chain sample 1, for example, reads a wake of 26.98 us on
 trailing windows, where the unmerged sample read 15.20 us, and the output
 common-mode sigma of the ten chop samples reads 6.7 mV against 4.4 mV
-(clean-clone CI runs of 6dc8cdc and cf905a6).
+(worst 0.8366 V against 0.8438 V), offset_duty -11.8 to 18.3 uV against
+-8.9 to 7.1 uV, offset_mismatch -5.9 to 11.3 uV against -13.0 to 11.5 uV and
+drift -0.040 to 0.075 uV/C against -0.022 to 0.035 uV/C (clean-clone CI runs
+of 17dab17 and cf905a6). With ten samples a sigma is uncertain by about a
+quarter; the 30-sample run was not repeated on the merged netlist.
 
 6.19 Operating point and step size
 ----------------------------------

@@ -373,7 +373,8 @@ A third review took the loop as first landed (one per-period fraction of
 and the requirements, worked the cases from the netlist values and ran three
 chop decks and four short operating-point and noise decks. The loop was then
 built again with two gears and a hold on nMOS diffusion alone. Figures name
-their run, core extracted and the other blocks on their schematics.
+their run, core extracted (with its parallel fingers merged, design notes
+6.18, from commit 309096a on) and the other blocks on their schematics.
 
 .. list-table::
    :header-rows: 1
@@ -393,12 +394,14 @@ their run, core extracted and the other blocks on their schematics.
        by 1/69, so each update takes a fraction near 1/120 of the remaining
        difference. The chop bench steps at a ph1 start.
      - Row ``step_ripple`` (chop bench, steps at a ph1 start, nominal part,
-       vicm 1.1 V): 10.9, 15.4 and 27.1 uV at ss_cold, tt and ff_hot, and 8.9
-       to 33.8 uV on the ten samples at tt. Row ``gain`` at that placing:
-       19.955 to 19.963 at the corners and 19.953 to 19.970 on the samples.
-       Row ``rrl_slow``: 1/184, 1/145 and 1/95, missed at ss_cold and listed
-       in signoff/pending. All from the clean-clone CI run of commit cf905a6
-       (chop and rrl run folders).
+       vicm 1.1 V): 10.9, 15.4 and 27.2 uV at ss_cold, tt and ff_hot. Row
+       ``gain`` at that placing: 19.955 to 19.963 at the corners and 19.953
+       to 19.970 on the ten samples at tt. Row ``rrl_slow``: 1/184, 1/145
+       and 1/95, missed at ss_cold and listed in signoff/pending. All from
+       the clean-clone CI run of commit 17dab17 (chop and rrl run folders).
+       ``make step-placing`` (``runs/step_placing.log``), steps 1.5 and
+       3.5 us into the period at tt: gain 19.960 to 19.961, step ripple 3.5
+       to 12.6 uV.
    * - F2
      - A trailing one-period window that straddles a fast-gear update reads
        up to 10.5 times the update away from final, so most parts read a
@@ -408,14 +411,15 @@ their run, core extracted and the other blocks on their schematics.
        starts ph1, as the datasheet tells the ADC. Later wakes start in the
        slow gear from the kept hold.
      - Row ``wake_aligned`` (chain, three samples at tt, windows aligned
-       with the rising clk edges): 17.49 us on samples 1 and 3. Row
-       ``wake_mismatch`` on the same runs, trailing windows: 15.20 and
-       21.27 us, listed in signoff/pending. Sample 2 stopped on 'timestep
-       too small' at node vcm at E0, so both rows are listed for it (clean-
-       clone CI run of commit cf905a6).
+       with the rising clk edges): 17.49 us on all three samples. Row
+       ``wake_mismatch`` on the same runs, trailing windows: 26.98, 21.39
+       and 15.21 us, listed in signoff/pending (clean-clone CI run of
+       commit 17dab17).
        The nominal part reads 15.16 to 15.20 us on trailing windows and
        17.49 us on aligned ones at every corner (row ``wake``). A later wake
-       with the hold kept: ``make wake-kept`` (``runs/wake_kept.log``).
+       with the hold kept, same three samples: 15.18 to 15.20 us on trailing
+       windows and 17.49 us on aligned ones (``make wake-kept``,
+       ``runs/wake_kept.log``).
    * - F3
      - With 0.43 per update at ss_cold a part with 3 mV of raw offset
        settles its ripple 45 us after E0.
@@ -424,10 +428,14 @@ their run, core extracted and the other blocks on their schematics.
        of five stages clocked in the CH1 gaps.
      - Rows ``rrl_fast`` (0.546, 0.651 and 0.827 at ss_cold, tt and ff_hot)
        and ``rrl_fast_updates`` (6 at every corner). Row ``ripple_settle``
-       (three samples): 15 us from E0 at tt. Row ``model_settle`` (the
-       model from 3 mV of raw offset): 25 us at tt and 20 us at ff_hot.
-       Row ``ripple`` after the settling: 1.3 to 13.3 uV on the 20 runs at
-       tt. All from the clean-clone CI run of commit cf905a6.
+       (three samples): 10 to 15 us from E0 at tt. Row ``model_settle``
+       (the model from 3 mV of raw offset): 35, 25 and 20 us at ss_cold, tt
+       and ff_hot. Row ``ripple`` after the settling: 4.5 to 9.9 uV on the
+       20 runs at tt. All from the clean-clone CI run of commit 17dab17.
+       ``make ripple-corners`` (``runs/ripple_corners.log``), ten samples
+       at both common modes: ripple 1.1 to 10.3 uV at ss_cold and
+       5.5 to 13.9 uV at ff_hot; ripple settling 10 to 25 us at ss_cold and
+       0 to 25 us at ff_hot.
    * - F4
      - The p+ drains of the transfer and preset pMOS put about 40 pA into
        each hold node at ff_hot, and the held correction drifts 44 uV/ms.
@@ -436,8 +444,8 @@ their run, core extracted and the other blocks on their schematics.
        the integrator through nMOS switches that open in power-down, the
        integrator tied to the hold in power-down, Gm4 a pMOS pair.
      - Row ``ripple_hold`` (bench ``hold``, ff_hot, drift from 100 to 250 us
-       into the run): 3.1 uV/ms at the input after a step of 0.8 uV, in the
-       clean-clone CI run of commit cf905a6. Read from 70 to 100 us as the
+       into the run): 3.0 uV/ms at the input after a step of 0.8 uV, in the
+       clean-clone CI run of commit 17dab17. Read from 70 to 100 us as the
        first loop's bench did, the same circuit drifts 9.9 uV/ms while the
        Gm4 pair's floating source settles (design notes 6.12).
    * - F5
@@ -448,8 +456,9 @@ their run, core extracted and the other blocks on their schematics.
      - Gm4 (pMOS pair of 3.3 um by 4 um, its common-mode current taken by
        the sinks) adds 2.32 nV/rtHz at 27 C and 2.70 at 125 C (``.noise`` on
        the schematic, design notes 6.13 and 6.15), against 2 nV/rtHz, after
-       three variants. Row ``noise`` on the extracted core: 24.79 and 29.47
-       nV/rtHz in a scratch run. Listed in signoff/pending.
+       three variants. Row ``noise`` on the extracted core: 25.0 and 29.7
+       nV/rtHz (clean-clone CI run of commit 17dab17). Listed in
+       signoff/pending.
 
 6. Runs outside CI
 ==================
