@@ -880,3 +880,24 @@ and the loop's block deck again at each corner, about 8 minutes of CPU time
 for each corner, to take the same figures that the model bench takes at that
 corner. The model bench now prints model_settle_us from those figures, and
 the row reads it there.
+
+6.21 Loop deck stop in make model-ripple
+----------------------------------------
+
+In ``make model-ripple`` (``runs/model_ripple.log``, core extracted with
+merged fingers) the loop's block deck of mismatch sample 1 at ss_cold
+stopped on 'timestep too small' at node vcm at 17.5 us, inside the fast
+gear, so that sample has no model ripple. The other eight runs completed.
+The cause was not traced and the miss stays in the log; the deck is the one
+that row rrl runs at the three corners in CI on the nominal part, where it
+completes. Node vcm is the node of the other stops of sections 6.17 and
+6.19.
+
+6.22 Pending row left after its row was met
+-------------------------------------------
+
+The clean-clone CI run of 6dc8cdc ended SIGNOFF FAIL because row
+wake_aligned, met on all three samples once the core's fingers were merged,
+still had its row in signoff/pending, and signoff fails a pending row under
+which nothing fails. The row was removed, and the run of 17dab17 ended
+SIGNOFF OPEN.

@@ -86,3 +86,14 @@ def test_missing_or_empty_input_fails(tmp_path):
     empty.write_text(".subckt pair a b\nC0 a b 1f\n.ends pair\n")
     code, _ = run(tmp_path, empty)
     assert code == 1
+
+
+def test_fingers_of_two_subcircuits_stay_apart(tmp_path):
+    # The same nets and sizes in two subcircuits are two devices
+    two = tmp_path / "two.spice"
+    two.write_text(CASE.read_text() + CASE.read_text().replace("pair", "copy"))
+    code, text = run(tmp_path, two)
+    assert code == 0
+    first, second = text.split(".ends pair")
+    assert "X0 d1 g1 s1 b1" in first and "X0 d1 g1 s1 b1" in second
+    assert "10 extracted MOS devices written as 6" in text

@@ -2,7 +2,6 @@
 # test_model_settle.py -- model ripple settling bench
 # ============================================================================
 import os
-import subprocess
 import sys
 
 import pytest
@@ -146,11 +145,6 @@ def test_settle_values_incomplete_typical_set_fails():
         settle.settle_values(typical, dict(NETWORK, **GEARS))
 
 
-def test_bench_decks_are_ratio_and_the_loop_deck():
-    assert [deck[0] for deck in settle.DECKS] == ["ratio"]
-    assert os.path.exists(os.path.join(ROOT, bench.LOOP_DECK))
-
-
 # ----------------------------------------------------------------------------
 # Model runs
 # ----------------------------------------------------------------------------
@@ -185,9 +179,7 @@ def test_model_settle_record_is_written(tmp_path):
     assert float(last[0]) == pytest.approx(E0 + 8 * PERIOD, abs=20e-9)
 
 
-def test_bench_without_its_run_folder_fails():
-    environment = {name: value for name, value in os.environ.items() if not name.startswith("SIGNOFF_")}
-    result = subprocess.run([sys.executable, os.path.join(ROOT, "scripts", "model", "settle.py")],
-                            cwd=ROOT, env=environment, capture_output=True, text=True)
-    assert result.returncode != 0
-    assert "model_settle_us" not in result.stdout
+def test_settle_figures_without_the_typical_set_fail(tmp_path):
+    # The model bench passes its own root; a root without model/tt.args fails
+    with pytest.raises(bench.BenchError):
+        settle.settle_figures(str(tmp_path), str(tmp_path), dict(NETWORK, **GEARS))

@@ -75,7 +75,13 @@ def merge(lines):
     devices read and written."""
     out, groups, order = [], {}, []
     read = 0
+    subckt = None
     for line in lines:
+        words = line.split()
+        if words and words[0].lower() == ".subckt":
+            subckt = words[1] if len(words) > 1 else ""
+        elif words and words[0].lower() == ".ends":
+            subckt = None
         device = parse_device(line)
         if device is None:
             out.append(line)
@@ -85,7 +91,7 @@ def merge(lines):
         if d == g == s == b:
             continue
         p = device["params"]
-        key = (device["model"], g, b, tuple(sorted((d, s))), value(p["w"]), value(p["l"]))
+        key = (subckt, device["model"], g, b, tuple(sorted((d, s))), value(p["w"]), value(p["l"]))
         if key not in groups:
             groups[key] = {"first": device, "drain": d, "source": s, "n": 0,
                            "ad": 0.0, "as": 0.0, "pd": 0.0, "ps": 0.0, "slot": len(out)}
@@ -101,7 +107,7 @@ def merge(lines):
         group["ps"] += areas["ps"] if same else areas["pd"]
     for key in order:
         group = groups[key]
-        model, g, b, _, w, l = key
+        _, model, g, b, _, w, l = key
         first = group["first"]
         extra = " ".join("%s=%s" % (k, v) for k, v in first["params"].items()
                          if k not in ("w", "l", "ng", "m") + AREAS)

@@ -10,8 +10,6 @@ import bench    # noqa: E402
 import measure  # noqa: E402
 import ripple   # noqa: E402
 
-DECKS   = [deck for deck in bench.DECKS if deck[0] == "ratio"]
-
 RAW_OFFSET_UV = 3000.0
 LIMIT_UV      = 50.0
 WINDOW        = 1.5e-6
@@ -85,14 +83,3 @@ def settle_figures(root, directory, blocks):
     values = settle_values(ripple.typical_set(root), blocks)
     return {"model_settle_us": 1e6 * model_settle(root, directory, values)}
 
-
-def run():
-    root = os.getcwd()
-    directory, blocks, _ = ripple.loop_inputs(root, DECKS)
-    figures = settle_figures(root, directory, blocks)
-    figures.update(bench.gears(blocks))
-    return figures
-
-
-if __name__ == "__main__":
-    bench.report("model settle bench", run)
