@@ -89,7 +89,7 @@ The macro has the pins listed below.
    * - pd
      - input
      - dvdd
-     - power-down, active high, asynchronous
+     - power-down, active high, asynchronous, high while avdd and dvdd ramp
    * - ready
      - output
      - dvdd
@@ -960,7 +960,8 @@ gear.
      - the first six after a power-up with the integrator at zero
      - 0.5 to 0.9
      - ``rrl_fast``, ``rrl_fast_updates``
-     - none, the fast gear ends before the first step
+     - none. A full-scale step before E0 + 7T, which is after ready, moves
+       the correction by 2.3 to 4.1 mV at the input (by calculation)
    * - Slow
      - every later update
      - 1/160 to 1/90
@@ -977,8 +978,8 @@ correction by the gear's fraction of that, by calculation 2.3 to 4.1 mV at
 the input in the fast gear and 28 to 50 uV in the slow gear. The measured
 step ripple in the slow gear, listed in the table of section 5.3, is about
 half of that estimate. The chop bench
-places its steps at a ph1 start, where the correction moves most, and its
-fast gear has ended before the first step.
+places its steps at a ph1 start, where the correction moves most, and only
+after its fast gear has ended, so it never steps the input in the fast gear.
 Row ``step_ripple`` reads the ripple over the period after each step on the
 nominal part at every corner, and the gain row is read at the same placing.
 ``make step-placing`` runs the steps 1.5 us and 3.5 us after a ph1 start at
@@ -1099,7 +1100,9 @@ is valid before ready rises at 17.49 us.
    at 2.5 us, the chopper starts at E0 (10 us) and the reset opens half a
    period later.
 
-pd clears every register asynchronously. When pd rises, bias_en, chop_en,
+pd clears every register asynchronously. The registers have no other reset,
+so pd must be high until both supplies are up, and ready is valid only after
+a release of pd. When pd rises, bias_en, chop_en,
 chop_clk, out_rst and ready fall at once, CH1 opens, every current-source
 gate is taken to its rail and the summed current of both supplies falls to
 the ``ipd`` figure (limit 2 uA at ff, 3.6 V, 125 C). A pd pulse of 20 ns or

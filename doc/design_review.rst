@@ -459,6 +459,13 @@ their run, core extracted (with its parallel fingers merged, design notes
        three variants. Row ``noise`` on the extracted core: 25.0 and 29.7
        nV/rtHz (clean-clone CI run of commit 17dab17). Listed in
        signoff/pending.
+   * - F6
+     - A fast-gear step, up to five periods after ready, moves the correction
+       2.3 to 4.1 mV, not microvolts as documented. pd during the supply
+       ramp was unstated.
+     - minor
+     - README and datasheet narrowed.
+     - Calculation, datasheet section 5.3.2; no run.
 
 6. Runs outside CI
 ==================

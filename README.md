@@ -14,8 +14,12 @@ at its source, so once it has settled the square wave of 21 times the raw
 offset that chopping leaves on the outputs falls below 50 uV at the input
 (row ripple below). The loop updates its correction once a chopper period,
 at the clk edge that starts ph1, so the output must be read as averages
-over whole periods aligned with that edge; a full-scale signal step moves
-the correction by tens of microvolts for about a hundred periods.
+over whole periods aligned with that edge. A full-scale signal step in the
+slow gear moves the correction by tens of microvolts for about a hundred
+periods. A step in the fast gear, which runs until five periods after ready
+on the first wake after a power-up, moves it by 2.3 to 4.1 mV at the input
+(by calculation), and the slow gear takes several hundred periods to remove
+that. The aligned period averages stay right.
 
 ## 1. Block diagram
 
@@ -81,7 +85,7 @@ The macro has the following pins.
 | outp, outn | output | analog | 20 times the input, common mode at vcm, 2 pF each |
 | vcm | input | analog | output common-mode reference, 0.85 V |
 | clk | input | dvdd | 200 kHz chopper clock, 50 % duty within 0.15 % |
-| pd | input | dvdd | power-down, active high, asynchronous |
+| pd | input | dvdd | power-down, active high, asynchronous, high while avdd and dvdd ramp |
 | ready | output | dvdd | high once the output is valid |
 
 The clk duty limit comes from the offset budget. The chopper phases follow
