@@ -19,7 +19,8 @@ slow gear moves the correction by tens of microvolts for about a hundred
 periods. A step in the fast gear, which runs until five periods after ready
 on the first wake after a power-up, moves it by 2.3 to 4.1 mV at the input
 (by calculation), and the slow gear takes several hundred periods to remove
-that. The aligned period averages stay right.
+that. The averages over whole aligned periods stay right, by the reasoning
+of datasheet section 5.3.1.
 
 ## 1. Block diagram
 
